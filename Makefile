@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# Makefile    EUCRAD build, power-up run and sign-off
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/eucrad.toml
+BENCHES := efficiency sensitivity system detector ripple ldo_ac refstart quiescent
+CORNERS := tt slow fast
+BENCH   ?= system
+CORNER  ?= tt
+PYTHON  ?= python3
+CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+export TMPDIR := /tmp
+
+.PHONY: all netlist sim bench check logic-test logic-reset signoff clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Sequencer netlist from source
+# ------------------------------------------------------------------------------
+
+netlist: build/logic/sequencer.spice
+
+build/logic/sequencer.spice: logic/sequencer.sv logic/synth.tcl
+	yosys -q -c logic/synth.tcl
+
+# ------------------------------------------------------------------------------
+# Typical power-up run
+# ------------------------------------------------------------------------------
+
+sim: netlist
+	signoff sim $(CONFIG) system --corner tt | tee build/system_tt.log
+	$(PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
+
+# ------------------------------------------------------------------------------
+# One bench at one corner
+# ------------------------------------------------------------------------------
+
+bench: netlist
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+KIT_VERILOG := $(CELLS)/verilog
+
+# Icarus can't compile the kit's whole Verilog library, so the clock gate's
+# model alone is cut out of it at build time.
+build/logic/sg13g2_lgcp_1.v: $(KIT_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/logic
+	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $< ; } > $@
+	grep -q endmodule $@
+
+logic-test: build/logic/sg13g2_lgcp_1.v
+	iverilog -g2012 -o build/logic/sequencer_tb.vvp tests/logic/sequencer_tb.sv logic/sequencer.sv $< $(KIT_VERILOG)/sg13g2_udp.v
+	vvp -n build/logic/sequencer_tb.vvp | tee build/logic/sequencer_tb.log
+	grep -q ' 0 failed' build/logic/sequencer_tb.log
+	iverilog -g2012 -o build/logic/sequencer_reset_tb.vvp tests/logic/sequencer_reset_tb.sv logic/sequencer.sv $< $(KIT_VERILOG)/sg13g2_udp.v
+	vvp -n build/logic/sequencer_reset_tb.vvp | tee build/logic/sequencer_reset_tb.log
+	grep -q ' 0 failed' build/logic/sequencer_reset_tb.log
+
+# reset test alone, for the logic_reset row
+logic-reset: build/logic/sg13g2_lgcp_1.v
+	iverilog -g2012 -o build/logic/reset_row.vvp tests/logic/sequencer_reset_tb.sv logic/sequencer.sv $< $(KIT_VERILOG)/sg13g2_udp.v
+	vvp -n build/logic/reset_row.vvp
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: netlist logic-test signoff
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+level shifter release on a rising rail
+* ------------------------------------------------------------------------------
+* level_shifter.sp    Reset release level at three rail slopes
+* ------------------------------------------------------------------------------
+
+* supply, detector outputs and bias
+* The reference's ib_ls output is stood in for by a 20 nA source from vstore.
+vstore   vstore  0       {vdd}
+vdet     det_s   0       {vdd}
+rdet     det_s   det     10k
+vdetb    detb_s  0       0
+rdetb    detb_s  det_b   10k
+
+* rail ramps of 0.03, 0.3 and 3 V/us to the corner's rail
+vrail1   rail1_s 0       pwl(0 0 {vrail/0.03e6} {vrail})
+rrail1   rail1_s rail1   1k
+vrail2   rail2_s 0       pwl(0 0 {vrail/0.3e6} {vrail})
+rrail2   rail2_s rail2   1k
+vrail3   rail3_s 0       pwl(0 0 {vrail/3e6} {vrail})
+rrail3   rail3_s rail3   1k
+
+* devices under test, one per ramp
+ibias1   vstore  ib1     20n
+xls1     det det_b ib1 rail1 rst1 0  level_shifter
+ibias2   vstore  ib2     20n
+xls2     det det_b ib2 rail2 rst2 0  level_shifter
+ibias3   vstore  ib3     20n
+xls3     det det_b ib3 rail3 rst3 0  level_shifter
+
+* sequencer reset inputs
+xcrst1   rst1    0  cparasitic  c=15f
+xcrst2   rst2    0  cparasitic  c=15f
+xcrst3   rst3    0  cparasitic  c=15f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(rail1) v(rail2) v(rail3) v(rst1) v(rst2) v(rst3)
+tran 5n 50u 0 20n
+
+* rail level where rst_n first passes 0.1 V
+meas tran t_slow when v(rst1)=0.1 rise=1
+meas tran t_mid  when v(rst2)=0.1 rise=1
+meas tran t_fast when v(rst3)=0.1 rise=1
+meas tran vrel_slow_v find v(rail1) at=t_slow
+meas tran vrel_mid_v  find v(rail2) at=t_mid
+meas tran vrel_fast_v find v(rail3) at=t_fast
+let lowest = vrel_slow_v
+if vrel_mid_v < lowest
+  let lowest = vrel_mid_v
+end
+if vrel_fast_v < lowest
+  let lowest = vrel_fast_v
+end
+let rst_low_margin_v = lowest - 0.7
+meas tran rst_high_v find v(rst1) at=50u
+echo "vrel_slow_v = $&vrel_slow_v"
+echo "vrel_mid_v = $&vrel_mid_v"
+echo "vrel_fast_v = $&vrel_fast_v"
+echo "rst_low_margin_v = $&rst_low_margin_v"
+echo "rst_high_v = $&rst_high_v"
+.endc
+.end

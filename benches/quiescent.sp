@@ -1,0 +1,52 @@
+EUCRAD quiescent current at 1.8 V with the rail up
+* ------------------------------------------------------------------------------
+* quiescent.sp    Quiescent current of the blocks on vstore
+* ------------------------------------------------------------------------------
+
+* The rectifier is left out, so the supply current is that of the reference,
+* detector, LDO, clamp, level shifter and sequencer alone. vrail_meter is a
+* zero-volt ammeter between the LDO and the rail-domain blocks.
+
+* storage node held at the corner supply
+vstore   vstore 0  {vdd}
+
+* blocks
+xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls 0     reference
+xdetector   vstore vstore vref ib_det det det_b 0          detector
+xclamp      vstore vref ib_clamp 0                        clamp
+xldo        vstore det vref ib_ldo vldo 0                 ldo
+vrail_meter vldo rail  0
+xshifter    det det_b ib_ls rail rst_n 0                  level_shifter
+xsequencer  clk rst_n pgood rail 0                        sequencer
+
+* rail load of the LDO alone
+cload    vldo 0  50p
+
+* clock behind 1 kohm
+vclk     clk_src 0  pulse(0 {vrail} 250n 5n 5n 245n 500n)
+rclk     clk_src clk  1k
+
+* detector set high
+.ic v(det)={vdd} v(det_b)=0 v(vldo)=0 v(rst_n)=0
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(det) v(pgood) v(vldo) i(vstore) i(vrail_meter)
+tran 5n 30u 0 20n
+
+meas tran iq_avg   avg i(vstore)       from=10u to=30u
+meas tran rail_avg avg i(vrail_meter)  from=10u to=30u
+meas tran det_end  find v(det)   at=30u
+meas tran pgood_end find v(pgood) at=30u
+let iq_ua   = -iq_avg*1e6
+let rail_ua = rail_avg*1e6
+let det     = det_end gt 0.9
+let pgood   = pgood_end gt 0.6
+echo "iq_ua = $&iq_ua"
+echo "rail_ua = $&rail_ua"
+echo "det = $&det"
+echo "pgood = $&pgood"
+.endc
+.end

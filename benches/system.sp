@@ -1,0 +1,98 @@
+EUCRAD whole-circuit power-up at -10 dBm
+* ------------------------------------------------------------------------------
+* system.sp    Whole-macro power-up from just below the rising threshold
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/eucrad.spice
+
+.param pin_dbm  = -10
+.param rf_on    = 0
+.param clk_on   = 0
+.param clk_amp  = {vrail*clk_on}
+.param vstart   = 1.70
+.param rramp    = 1k
+
+* RF source and off-chip match
+xsource  rf gnd  rf_source  pin_dbm={pin_dbm}  enable={rf_on}
+
+* storage node and threshold ramp
+cstore   vstore 0  2.2n
+rramp    vstore ramp  {rramp}
+vramp    ramp 0  pwl(0 1.60  100u 1.90)
+
+* rail load
+rload    vldo 0  120k
+cload    vldo 0  50p
+
+* clock behind 1 kohm
+vclk     clk_src 0  pulse(0 {clk_amp} 250n 5n 5n 245n 500n)
+rclk     clk_src clk  1k
+
+vgnd     gnd 0  0
+
+xdut     rf vstore vldo clk pgood gnd  eucrad
+
+* detector state below the threshold
+.ic v(vstore)={vstart} v(xdut.det)=0 v(xdut.det_b)={vstart} v(vldo)=0 v(xdut.rst_n)=0
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vstore) v(vldo) v(pgood) v(clk) v(xdut.det) v(xdut.rst_n)
+
+* rising threshold: RF idle, clock stopped, 3 V/ms ramp through 1 kohm
+tran 20n 100u 0 50n
+meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
+let vstart_v = vrise_v - 0.02
+echo "vrise_v = $&vrise_v"
+
+* power-up: operating point 20 mV below the threshold, then 10 us of RF
+alterparam vstart = $&vstart_v
+alterparam rf_on = 1
+alterparam clk_on = 1
+reset
+alter rramp = 1e12
+tran 10p 10u 0 50p
+
+meas tran vldo_v      find v(vldo)  at=10u
+meas tran pgood_v     find v(pgood) at=10u
+meas tran vldo_peak_v max  v(vldo)
+meas tran vstore_peak_v max v(vstore)
+meas tran t_threshold when v(vstore)=vrise_v rise=1
+meas tran t_det       when v(xdut.det)=0.9 rise=1
+meas tran t_vldo09    when v(vldo)=0.9 rise=1
+meas tran t_release   when v(xdut.rst_n)=0.6 rise=1
+meas tran t_pgood     when v(pgood)=0.6 rise=1
+
+let t_threshold_us = t_threshold*1e6
+let t_det_us       = t_det*1e6
+let t_vldo09_us    = t_vldo09*1e6
+let t_release_us   = t_release*1e6
+let t_pgood_us     = t_pgood*1e6
+let decision_us    = (t_det - t_threshold)*1e6
+echo "t_threshold_us = $&t_threshold_us"
+echo "t_det_us = $&t_det_us"
+echo "decision_us = $&decision_us"
+echo "t_vldo09_us = $&t_vldo09_us"
+echo "t_release_us = $&t_release_us"
+echo "t_pgood_us = $&t_pgood_us"
+wrdata system_waves.txt v(vstore) v(vldo) v(pgood)
+echo "vldo_v = $&vldo_v"
+echo "pgood_v = $&pgood_v"
+echo "vldo_peak_v = $&vldo_peak_v"
+echo "vstore_peak_v = $&vstore_peak_v"
+
+* clock edges from release to power-good
+let clk_v = v(clk)
+let n = length(clk_v)
+let before = clk_v[0,n-2]
+let after = clk_v[1,n-1]
+let t = time[1,n-1]
+let edge = (before lt 0.5) * (after ge 0.5) * (t gt t_release) * (t le t_pgood)
+let release_cycles = mean(edge)*length(edge)
+echo "release_cycles = $&release_cycles"
+.endc
+.end

@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* eucrad.spice    EUCRAD top level, blocks joined
+* ------------------------------------------------------------------------------
+
+.subckt eucrad rf vstore vldo clk pgood gnd
+
+* storage domain
+xcore       rf vstore vstore vref ib_det det det_b gnd  core
+xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls gnd  reference
+xclamp      vstore vref ib_clamp gnd                  clamp
+xldo        vstore det vref ib_ldo vldo gnd           ldo
+
+* rail domain
+xshifter    det det_b ib_ls vldo rst_n gnd            level_shifter
+xsequencer  clk rst_n pgood vldo gnd                  sequencer
+
+* wire loads
+* Estimates for routing between blocks, about 0.2 fF/um over 50 to 150 um.
+xwvref      vref   gnd  cparasitic  c=20f
+xwdet       det    gnd  cparasitic  c=15f
+xwdetb      det_b  gnd  cparasitic  c=15f
+xwrst       rst_n  gnd  cparasitic  c=10f
+xwvstore    vstore gnd  cparasitic  c=60f
+xwvldo      vldo   gnd  cparasitic  c=40f
+
+.ends eucrad
