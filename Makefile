@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/eucrad.toml
-BENCHES := efficiency sensitivity system detector ripple ldo_ac refstart quiescent
+BENCHES := efficiency sensitivity system detector ripple ldo_ac refstart quiescent \
+           coldstart clamp_ac clamp_step rail ldo_enable level_shifter
 CORNERS := tt slow fast
 BENCH   ?= system
 CORNER  ?= tt
@@ -11,6 +12,9 @@ PYTHON  ?= python3
 CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 export TMPDIR := /tmp
+
+SHELL       := bash
+.SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all netlist sim bench check logic-test logic-reset signoff clean
 
@@ -30,6 +34,7 @@ build/logic/sequencer.spice: logic/sequencer.sv logic/synth.tcl
 # ------------------------------------------------------------------------------
 
 sim: netlist
+	mkdir -p build
 	signoff sim $(CONFIG) system --corner tt | tee build/system_tt.log
 	$(PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
 

@@ -28,6 +28,8 @@ ibias3   vstore  ib3     20n
 xls3     det det_b ib3 rail3 rst3 0  level_shifter
 
 * sequencer reset inputs
+* Six reset pins and their wire. Their coupling to the rail is not modelled
+* here; the whole-circuit run has the sequencer itself.
 xcrst1   rst1    0  cparasitic  c=15f
 xcrst2   rst2    0  cparasitic  c=15f
 xcrst3   rst3    0  cparasitic  c=15f

@@ -11,9 +11,9 @@ EUCRAD quiescent current at 1.8 V with the rail up
 vstore   vstore 0  {vdd}
 
 * blocks
-xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls 0     reference
-xdetector   vstore vstore vref ib_det det det_b 0          detector
-xclamp      vstore vref ib_clamp 0                        clamp
+xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls ref_ok 0  reference
+xdetector   vstore vstore vref ib_det ref_ok det det_b 0     detector
+xclamp      vstore vref ib_clamp ref_ok 0                    clamp
 xldo        vstore det vref ib_ldo vldo 0                 ldo
 vrail_meter vldo rail  0
 xshifter    det det_b ib_ls rail rst_n 0                  level_shifter
@@ -29,7 +29,7 @@ rclk     clk_src clk  1k
 * detector set high
 .ic v(det)={vdd} v(det_b)=0 v(vldo)=0 v(rst_n)=0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1

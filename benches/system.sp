@@ -11,7 +11,7 @@ EUCRAD whole-circuit power-up at -10 dBm
 .param rf_on    = 0
 .param clk_on   = 0
 .param clk_amp  = {vrail*clk_on}
-.param vstart   = 1.70
+.param vstart   = 1.60
 .param rramp    = 1k
 
 * RF source and off-chip match
@@ -20,7 +20,7 @@ xsource  rf gnd  rf_source  pin_dbm={pin_dbm}  enable={rf_on}
 * storage node and threshold ramp
 cstore   vstore 0  2.2n
 rramp    vstore ramp  {rramp}
-vramp    ramp 0  pwl(0 1.60  100u 1.90)
+vramp    ramp 0  pwl(0 1.60  300u 1.90)
 
 * rail load
 rload    vldo 0  120k
@@ -37,14 +37,15 @@ xdut     rf vstore vldo clk pgood gnd  eucrad
 * detector state below the threshold
 .ic v(vstore)={vstart} v(xdut.det)=0 v(xdut.det_b)={vstart} v(vldo)=0 v(xdut.rst_n)=0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
 save v(vstore) v(vldo) v(pgood) v(clk) v(xdut.det) v(xdut.rst_n)
 
-* rising threshold: RF idle, clock stopped, 3 V/ms ramp through 1 kohm
-tran 20n 100u 0 50n
+* rising threshold: RF idle, clock stopped, 1 V/ms ramp through 1 kohm as in
+* the detector bench
+tran 20n 300u 0 50n
 meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
 let vstart_v = vrise_v - 0.02
 echo "vrise_v = $&vrise_v"

@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------
 
 .subckt eucrad rf vstore vldo clk pgood gnd
+*.pininfo rf:I vstore:B vldo:O clk:I pgood:O gnd:B
 
 * storage domain
-xcore       rf vstore vstore vref ib_det det det_b gnd  core
-xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls gnd  reference
-xclamp      vstore vref ib_clamp gnd                  clamp
+xcore       rf vstore vstore vref ib_det ref_ok det det_b gnd  core
+xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls ref_ok gnd  reference
+xclamp      vstore vref ib_clamp ref_ok gnd                    clamp
 xldo        vstore det vref ib_ldo vldo gnd           ldo
 
 * rail domain
@@ -17,6 +18,7 @@ xsequencer  clk rst_n pgood vldo gnd                  sequencer
 * wire loads
 * Estimates for routing between blocks, about 0.2 fF/um over 50 to 150 um.
 xwvref      vref   gnd  cparasitic  c=20f
+xwrefok     ref_ok gnd  cparasitic  c=15f
 xwdet       det    gnd  cparasitic  c=15f
 xwdetb      det_b  gnd  cparasitic  c=15f
 xwrst       rst_n  gnd  cparasitic  c=10f
