@@ -31,14 +31,13 @@ vstair   stair ramp  pwl(0 0  {tstep} 0
 +                       {3*tstep+tedge} {1.05*stair_on}  {4*tstep} {1.05*stair_on}
 +                       {4*tstep+tedge} {1.40*stair_on}  {5*tstep} {1.40*stair_on}
 +                       {5*tstep+tedge} {vtop*stair_on}  {6*tstep} {vtop*stair_on})
-vramp    ramp 0  pwl(0 0  200u {2.0*ramp_on})
+vramp    ramp 0  pwl(0 0  150u {1.5*ramp_on}  600u {1.95*ramp_on})
 
 * rail load and clock, idle below the threshold
 rload    vldo 0  120k
 cload    vldo 0  50p
 vclk     clk 0  0
 
-vgnd     gnd 0  0
 
 xdut     rf vstore vldo clk pgood gnd  eucrad
 
@@ -51,9 +50,10 @@ save v(vstore) v(xdut.det) v(xdut.ref_ok) v(xdut.vref) i(vmeter)
 * ------------------------------------------------------------------------------
 * Rising threshold
 * ------------------------------------------------------------------------------
-* RF idle, 10 V/ms from 0 V through 1 kohm, so the reference starts on the way.
+* RF idle, 10 V/ms from 0 V through 1 kohm, so the reference starts on the
+* way, then 1 V/ms through the threshold as in the detector bench.
 
-tran 20n 200u 0 50n uic
+tran 20n 600u 0 50n uic
 meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
 let vtop_v = vrise_v - 0.05
 echo "vrise_v = $&vrise_v"
@@ -76,7 +76,7 @@ let net_ua_min = 1e6
 let k = 0
 while k < 6
   let t_from = (k + 0.5)*0.5e-6
-  let t_to   = (k + 1)*0.5e-6
+  let t_to   = (k + 1)*0.5e-6 - 1e-9
   meas tran level avg v(vstore) from=$&t_from to=$&t_to
   meas tran net   avg i(vmeter) from=$&t_from to=$&t_to
   meas tran detmax max v(xdut.det) from=$&t_from to=$&t_to

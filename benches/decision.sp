@@ -10,11 +10,14 @@ Detector decision time on a 6 V/ms storage-node ramp
 * same storage node ramps at 6 V/ms (3 mV/us at the tap) up and down through
 * both thresholds. One detector serves both parts, so its mismatch is the
 * same for the static and the timed crossings.
+* The off-chip 2.2 nF is in place. Without it, charging the gates on det
+* dips the node by tens of mV at the moment det is measured.
 
 vramp    ramp_s  0       pwl(0 1.50 100u 1.50 380u 1.62 2980u 1.88 3000u 1.88
 +                            4000u 1.78 5800u 1.50 5900u 1.45 5950u 1.45
 +                            6025u 1.90 6125u 1.90 6200u 1.45)
-rramp    ramp_s  vstore  1k
+rramp    ramp_s  vstore  10
+cstore   vstore  0       2.2n
 xcw_st   vstore  0       cparasitic  c=60f
 
 * reference and its other bias loads

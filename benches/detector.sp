@@ -6,8 +6,11 @@ Detector rising and falling thresholds of the storage node
 * storage node
 * The ramp starts at 1.45 V, where the reference is settled and the detector
 * has a single state, rises to 1.95 V and falls to 1.30 V.
+* The off-chip 2.2 nF is in place. Without it, charging the gates on det
+* dips the node by tens of mV at the moment det is measured.
 vramp    ramp_s  0       pwl(0 1.45 20u 1.45 520u 1.95 540u 1.95 1190u 1.30)
-rramp    ramp_s  vstore  1k
+rramp    ramp_s  vstore  10
+cstore   vstore  0       2.2n
 xcw_st   vstore  0       cparasitic  c=60f
 
 * reference and its other bias loads

@@ -2,15 +2,16 @@
 * fixture.sp    50 ohm 900 MHz source and off-chip L match
 * ------------------------------------------------------------------------------
 
-* Match tuned at tt for the rectifier's input at -10 dBm with vstore at 1.6 V,
-* 2.04 kohm in parallel with 0.18 pF. One set of values serves every corner, as
-* the off-chip parts would.
+* The rectifier's input at -10 dBm is 1.99 kohm in parallel with 0.18 pF at tt
+* and higher in resistance at slow. The values lie between the conjugate
+* matches of the two, where the slow corner gains most. One set of values
+* serves every corner, as the off-chip parts would.
 
 .subckt rf_source rf gnd  pin_dbm=-10  enable=1
 .param amplitude = {enable*sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 .param frequency = 900meg
-.param lmatch    = 39.0n
-.param cmatch    = 0.644p
+.param lmatch    = 43.0n
+.param cmatch    = 0.570p
 
 * source
 vrf      open gnd  sin(0 {amplitude} {frequency})

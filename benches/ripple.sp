@@ -4,9 +4,12 @@ Detector transitions on a falling storage node with ripple
 * ------------------------------------------------------------------------------
 
 * storage node, 1.95 to 1.35 V at 1 V/ms with 20 mV of 1 MHz ripple
+* The off-chip 2.2 nF is in place. Without it, charging the gates on det
+* dips the node by tens of mV at the moment det is measured.
 vramp    ramp_s  0       pwl(0 1.95 10u 1.95 610u 1.35 620u 1.35)
 vripple  ripple_s ramp_s sin(0 20m 1meg)
-rramp    ripple_s vstore 1k
+rramp    ripple_s vstore 10
+cstore   vstore  0       2.2n
 xcw_st   vstore  0       cparasitic  c=60f
 
 * reference and its other bias loads

@@ -30,7 +30,6 @@ cload    vldo 0  50p
 vclk     clk_src 0  pulse(0 {clk_amp} 250n 5n 5n 245n 500n)
 rclk     clk_src clk  1k
 
-vgnd     gnd 0  0
 
 xdut     rf vstore vldo clk pgood gnd  eucrad
 

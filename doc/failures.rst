@@ -2,9 +2,9 @@
 .. failures.rst    Design failures met, with cause and fix
 .. ------------------------------------------------------------------------------
 
-=====================
+======================
 EUCRAD design failures
-=====================
+======================
 
 Each design failure met while building the macro is kept here with its cause
 and its fix, newest last.
@@ -19,8 +19,10 @@ and 9.3 us (fast) after the tap crossed the threshold at 3 mV/us, against the
 0.3 us of the power-up timeline. The load on the off side was fully cut off,
 so its node had to fall about 0.4 V from ``vstore`` before the feedback took
 over, driven only by the slowly growing pair imbalance into 50 to 100 fF.
-Smaller loads brought it only to 5.8 us. The comparator was redrawn (see the
-next note).
+Smaller loads brought it only to 5.8 us, and other latch loads reached 1 to
+4.7 us while losing the hysteresis. A latch that takes its hysteresis from
+internal feedback passes slowly through its fold, so the comparator was
+rebuilt as a linear gain chain whose output switches the hysteresis.
 
 2. Detector mismatch runs aborted
 ---------------------------------
@@ -55,3 +57,65 @@ Squaring the latch output with two inverters was tried to make the release
 level independent of the ramp rate. It moved the release up, to 0.84, 0.93
 and 1.18 V at tt for 0.03, 0.3 and 3 V/us, against 0.82, 0.88 and 1.08 V
 without it, so it was not kept.
+
+6. Reference output sensitive to mismatch
+-----------------------------------------
+
+The first output stage added a current times a triode NMOS, all gated by
+``vref``, to a gate-source drop. Over 20 typical samples ``vref`` spread with
+a sigma of 103 mV, because the triode device sat near saturation and the loop
+through ``vref`` amplified each error about sixfold. The output became a chain
+of gate-source differences of long against short devices, whose ratio sets
+``vref``. The sigma is now about 12 mV, still above the 5 mV of the plan.
+
+7. Reference output following the supply
+----------------------------------------
+
+The short devices' drains followed ``vstore``, and their drain-induced
+threshold shift moved ``vref`` by 43 mV/V. A cascode gated by ``vref`` on each
+short drain brought it to about 6 mV/V.
+
+8. Reference stuck at the supply
+--------------------------------
+
+``refstart`` at tt ended with ``vref`` at 2.2 V. The core has a zero-current
+state with ``vref`` high as well as one with ``vref`` low, because the only
+pull-down of ``vref`` is the sinks, which need core current. A single
+injector into ``vref`` could not leave the high state. A second injector into
+the unit diode starts the core from both.
+
+9. Rectifier dead from a zero start
+-----------------------------------
+
+The efficiency search started each trial from ``uic`` with the stage nodes at
+0 V. Stage 1's gate drivers then had no supply, the main gates followed the
+switching node through their own capacitance, and nothing conducted. Each
+trial now starts the stage nodes at their share of the trial voltage.
+
+10. Rectifier gate drive late
+-----------------------------
+
+The gate drivers of the first rectifier ran about 90 degrees behind ``rf``,
+so the devices conducted in the wrong half cycle and the stage voltages fell
+away. Split-bias drivers brought the lag to about 25 degrees. Reverse-biased
+wells starved stage 2 until it stopped pumping, so each well was tied to its
+own stage node.
+
+11. Rectifier chain unstable
+----------------------------
+
+With each stage's gate drive taken from its own voltage, a stage's output
+current rose with its own voltage below about 0.6 V. The balanced chain was
+then unstable, and within 100 ns one stage collapsed towards 0 V. Held at 1.2
+to 1.6 V the rectifier gave about 2 uA. Switching the gates across the stage
+voltage at 900 MHz also cost 4 to 5 uA a stage in gate charge.
+
+12. Clamp too soft
+------------------
+
+A single pair mirrored into the shunt cannot span 1 uA to 200 uA within the
+150 mV between the knee and 2.2 V, because its output is bounded by its tail.
+Three cascaded pairs, each multiplying the next tail, steepened it to 74 mV a
+decade at low current. The diode-stack divider carries only 0.04 to 0.4 nA, so
+its tap pole lay far below the loop's crossover, and a capacitor divider in
+the same ratio was placed beside it.
