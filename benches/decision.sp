@@ -43,7 +43,7 @@ xcw_detb det_b   0  cparasitic  c=15f
 * Measurement
 * ==============================================================================
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(vstore) v(det)

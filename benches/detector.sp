@@ -34,7 +34,7 @@ xcw_detb det_b   0  cparasitic  c=15f
 
 .ic v(xdet.drain_tap)=1.45 v(det)=0 v(det_b)=1.45
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(vstore) v(det) v(vref)

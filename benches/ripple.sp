@@ -32,7 +32,7 @@ xcw_detb det_b   0  cparasitic  c=15f
 * detector above its threshold at 1.95 V
 .ic v(xdet.drain_ref)=1.95 v(det)=1.95 v(det_b)=0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(vstore) v(det)
