@@ -56,7 +56,7 @@ set fa = 0
 set fb = 0
 set bracket = 0
 set count = 0
-repeat 6
+repeat 4
   if $count = 0
     set vt = $va
   end

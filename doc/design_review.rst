@@ -33,7 +33,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        1.0 V, and the Rz and Cc junction is held at a replica of the pass
        device's conduction point while disabled.
      - ``ldo_enable`` (own rows ``ldo_enable_time``, ``ldo_enable_peak``):
-       STATUS_R1
+       run at tt, slow and fast. ``vldo`` passes 0.9 V 0.23, 0.32 and 0.35 us after ``en`` and peaks at 1.201 V. Met.
    * - R2
      - blocker
      - At fast and 70 C a gate biased through the whole cycle conducts
@@ -42,7 +42,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - Compensation applied only in the conducting half, gates no further
        than the neighbouring node, narrow fingers.
      - ``rectifier_stage`` (own rows ``stage_reverse_047``,
-       ``stage_reverse_062``, at most 15%): STATUS_R2
+       ``stage_reverse_062``, at most 15%): run at tt, slow and fast on the static stage that was built (doc/plan_changes.rst). Reverse over forward charge is 0.16% and 1.6% at slow, 3.6% and 14.8% at fast, for 0.47 and 0.62 V. Met, with little margin at fast and 0.62 V.
    * - R3
      - blocker
      - The charge step asked for more current than a rectifier at the
@@ -50,14 +50,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - At least 14.5 uA into ``vstore`` at 1.83 V at slow and fast, with the
        charge step budgeted at 3.2 us.
      - ``efficiency`` prints ``i_rise_ua`` (own row ``charge_current``):
-       STATUS_R3
+       run at every corner, 21.6 uA (tt), 20.8 uA (slow), 18.2 uA (fast). Met.
    * - R4
      - major
      - An L match with a Q-30 coil into 1.5 kohm and 0.4 pF delivers only
        0.76, and a corner shift of the input capacitance detunes it further.
      - Rectifier input at most 1.1 kohm in parallel with 0.25 pF, one set of
        match values tuned at tt for every corner.
-     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: STATUS_R4
+     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: run at every corner. ``match_pct`` is 76.2, 73.0 and 77.8% and ``rectifier_pct`` 49.1, 45.6 and 42.0% (tt, slow, fast). The input at tt is 1.99 kohm in parallel with 0.18 pF, so the 1.1 kohm of the fix is not met, and the plus or minus 15% input sweep belongs to ``make sweep``, which is not built.
    * - R5
      - major
      - The threshold budget left out the reference's own mismatch, which
@@ -65,14 +65,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - Random part summed at 2.5 sigma within plus or minus 40 mV, with a
        sigma of ``vref`` of at most 5 mV.
      - ``detector`` with 20 samples at three corners prints ``vref_v``:
-       STATUS_R5
+       run at three corners with 20 samples. The thresholds hold their rows, but the sigma of ``vref`` is 9 to 12 mV against the 5 mV of the fix. Open for the corners work.
    * - R6
      - major
      - A comparator kept linear by a switched divider needs about 3.6 us to
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: STATUS_R6
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.88, 4.42 and 1.14 us falling, against 0.3 us. Open and listed. STATUS_R6_SYSTEM
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail
@@ -80,7 +80,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - An always-on pull-down of about 20 nA, and release only between 0.7
        and 0.9 V of rail.
      - ``level_shifter`` (own rows ``shifter_hold_*``) and ``system``'s
-       ``release_cycles``: STATUS_R7
+       ``release_cycles``: ``level_shifter`` run at tt, slow and fast without mismatch. ``rst_n`` stays below 0.1 V until at least 0.75 V of rail at every ramp and corner, but releases above 0.9 V at slow and at the faster ramps (listed). The 20-sample runs at slow and fast were not made. STATUS_R7_SYSTEM
    * - R8
      - major
      - A plain diode stack cannot both leak at most 50 nA at 1.85 V and
@@ -89,32 +89,32 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - The shunt is driven when a tap of the stack passes ``vref``, which
        puts the knee at 2.05 V plus or minus 3%.
      - ``clamp_leak``, ``clamp_step``; the 0 dBm sweep belongs to the corners
-       work: STATUS_R8
+       work: ``clamp_leak`` at every corner draws 15.8, 12.0 and 30.5 nA at 1.85 V (tt, slow, fast), within 50 nA. The 0 dBm sweep is not built.
    * - R9
      - major
      - Six flip-flops clocked at 2 MHz draw about 0.36 uA through the LDO,
        which breaks the quiescent budget.
      - The sequencer gates its own clock after ``pgood``.
-     - ``quiescent`` prints ``rail_ua``: STATUS_R9
+     - ``quiescent`` prints ``rail_ua``: run at tt. ``rail_ua`` is 0.086 uA with the clock gated after ``pgood``, and ``iq_ua`` is 3.06 uA. Met.
    * - R10
      - major
      - The typical 80 kohm point lies inside the hysteresis band, so a
        steady-state search can settle in either detector state.
      - The efficiency bench takes the state that power-up leads to and the
        quiescent bench sets ``det`` high; both print ``det``.
-     - ``efficiency`` and ``quiescent`` print ``det``: STATUS_R10
+     - ``efficiency`` and ``quiescent`` print ``det``: ``efficiency`` at tt settles at 1.729 V with ``det`` low, the state that power-up leads to, at 37.4%. The run in the other state was not made. ``quiescent`` prints ``det`` = 1.
    * - R11
      - minor
      - The LDO's zero-load output pole was computed with too small a slope
        factor and too much current.
      - Numbers corrected, 50 degrees targeted at zero load.
-     - ``ldo_ac`` at every corner: STATUS_R11
+     - ``ldo_ac`` at every corner: run at every corner over the input and load grid. The least margin is 51.8 degrees (fast, 2.2 V, no load). Met.
    * - R12
      - minor
      - Gates taken one node further would put more than 1.65 V across lv
        devices at 2.2 V.
      - Gates reach only the neighbouring node.
-     - Largest lv terminal voltage at 0 dBm: STATUS_R12
+     - Largest lv terminal voltage at 0 dBm: a run of the rectifier alone at 0 dBm with ``vstore`` held at 2.2 V gave at most 1.16 V across any lv terminal pair (slow). ``make sweep`` is not built.
    * - R13
      - blocker
      - From a cold start with RF applied, a reference that is still low lies
@@ -133,17 +133,83 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - The 2.2 nF store is the one dominant pole, with a low-gain comparator
        stage mirrored into the shunt.
      - ``clamp_ac`` (own row ``clamp_phase_margin``) and ``clamp_step`` (own
-       row ``clamp_peak``): STATUS_R14
+       row ``clamp_peak``): run at every corner. The least phase margin is 64.4 degrees (slow). The step peaks at 2.179, 2.132 and 2.207 V (tt, slow, fast), so the fast corner misses 2.2 V (listed).
    * - R15
      - major
      - A start-up ramp that ends at the slow corner's 1.4 V supply cannot
        show a reference that settles late.
      - ``refstart`` ramps to 2.2 V at every corner, and the reference with
        the LDO is checked at ``vstore`` = 1.40 V.
-     - ``refstart`` and ``rail`` (own row ``rail_low_input``): STATUS_R15
+     - ``refstart`` and ``rail`` (own row ``rail_low_input``): run at every corner. ``vref`` comes within 2% at 1.264, 1.314 and 1.173 V and ends at 0.860, 0.847 and 0.865 V (tt, slow, fast). ``rail`` gives 1.213, 1.192 and 1.221 V. Met.
 
 2 Whole-circuit run time
 ========================
 
 The reading could not show whether the whole-circuit run fits the CI budget.
 STATUS_CPU
+
+3 Review of the changed architecture
+====================================
+
+The changes of doc/plan_changes.rst went to one reviewer who had only the
+requirements, the plan and that note, and who ran nothing but arithmetic.
+The findings are entered as they were shown, with the run that bears on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run and status
+   * - C1
+     - blocker
+     - The specification asks for a synchronous doubler whose gate bias
+       cancels the threshold. The static bias of 0.6 of the stage voltage is
+       0.28 V at 0.47 V a stage, below the lv threshold at fast and 70 C, so
+       the threshold is not cancelled.
+     - Switch the divider bias onto each gate only in the conducting half,
+       driven from ``rf`` without an inverter, or record the departure.
+     - Not fixed. The departure stands open in signoff/pending
+       (``rectifier_synchronous``). ``efficiency`` meets its row at every
+       corner with the static bias (see the results in the README).
+   * - C2
+     - major
+     - A Q-30 coil can match 1.99 kohm in parallel with 0.18 pF to at most
+       0.774, below the plan's 0.82 typical and 0.78 floor, so the rectifier
+       must reach 32.3% at every corner.
+     - Bring the input towards 1.1 kohm, or rebudget and print the input per
+       corner.
+     - ``efficiency`` prints ``match_pct``: the match takes 76.2, 73.0 and 77.8% (tt, slow, fast), as the finding predicts, and efficiency still meets 25% at every corner. The input was not brought towards 1.1 kohm.
+   * - C3
+     - major
+     - Each stage's bias dividers leak 6.12 Mohm from ``vstore`` to ground,
+       0.29 uA at 1.8 V, which would take the quiescent current past 3.5 uA.
+     - Scale the dividers by four, or count the rectifier apart.
+     - The quiescent row counts the reference, detector, LDO, clamp and
+       logic, as the specification states it, and its bench leaves the
+       rectifier out, so the row is not affected. The leak is inside every
+       efficiency figure. Scaling the dividers was not tried.
+   * - C4
+     - major
+     - Four subthreshold pairs need at least 124 mV of ``vstore`` at 70 C to
+       go from 1 uA to 0.2 mA, so a knee above 2.076 V cannot hold 2.2 V.
+     - Centre the knee at 1.97 to 1.98 V, which the plus or minus 3% window
+       of the knee does not allow, or steepen the transfer.
+     - ``clamp_leak`` and ``clamp_step``: the knee is 2.014, 1.974 and 2.036 V and the step peaks at 2.179, 2.132 and 2.207 V (tt, slow, fast). The fast peak misses, as the finding predicts, and the slow knee misses the window's floor. Both listed.
+   * - C5
+     - major
+     - With four internal poles at three times the crossover the loop keeps
+       only 16 degrees at 0.2 mA.
+     - Every internal pole at least five times the crossover.
+     - ``clamp_ac``: the loop measured 64.4 to 70.2 degrees from the knee to 0.2 mA at every corner, so the finding's case did not show in simulation.
+   * - C6
+     - major
+     - The trips are set by subthreshold current ratios, so they move with
+       nUT, by up to 18 mV over 0 to 70 C, on top of the 93 mV that the plan
+       already spends of the 100 mV window.
+     - Give ``vref`` a small matching temperature coefficient, or rebudget.
+     - ``detector`` with 20 samples at slow (0 C) and fast (70 C):
+       run at slow and fast with 20 samples. The rising threshold spans 1.669 to 1.832 V, inside the row with 19 and 18 mV to spare.

@@ -2,9 +2,9 @@
 .. plan_changes.rst    Changes of the architecture since the plan
 .. ------------------------------------------------------------------------------
 
-==========================
+===========================
 EUCRAD architecture changes
-==========================
+===========================
 
 The blocks were built to the plan except where this note says otherwise. Each
 change below was made because the planned form did not work in simulation,
@@ -68,4 +68,22 @@ divider is seven identical hv PMOS diodes tapped at 3/7, with a capacitor
 divider in the same ratio beside it, because the stack carries well under
 1 nA at slow and its tap would otherwise be a low pole.
 
-DETECTOR_CHANGE
+4 Detector comparator
+=====================
+
+The plan takes the hysteresis from positive feedback inside the comparator.
+A pair with cross-coupled loads met every threshold row but decided 7 to
+13 us after the tap crossed the threshold at 3 mV/us, because the cut-off
+side of the latch had to fall about 0.4 V, driven only by the slowly growing
+pair imbalance. The built detector keeps the divider of four identical
+diode-connected hv PMOS (tap at one half) and adds a matched pair of MIM
+capacitors in the same ratio, because the stack's 0.5 nA at slow lags a
+6 V/ms ramp by 1.8 us. An hv NMOS pair (14u/2u against 8u/2u, 60 nA tail)
+compares the tap with ``vref``. The output switches a 3.6-fold larger diode
+load onto one side of the pair or the other, which places the two trips about
+90 mV apart at the tap, and this switched load is the positive feedback that
+completes each flip. The pair's current difference is compared at a node
+held near its trip by two minimal followers, so that node never swings to a
+rail. A NAND of the comparator, ``ref_ok`` and a bias-present flag forms
+``det_b``. The detector draws 194 nA at 1.8 V and tt.
+
