@@ -44,16 +44,21 @@ save v(vstore) v(vldo) v(pgood) v(clk) v(xdut.det) v(xdut.rst_n)
 
 * rising threshold: RF idle, clock stopped, 1 V/ms ramp through 1 kohm as in
 * the detector bench
-tran 20n 300u 0 50n
+tran 50n 300u 0 100n
 meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
 let vstart_v = vrise_v - 0.02
 echo "vrise_v = $&vrise_v"
 
 * power-up: operating point 20 mV below the threshold, then 10 us of RF
 alterparam vstart = $&vstart_v
+
+* The power-up runs at a relative tolerance of 1e-3. At 1e-4 its 10 us take
+* about 70 minutes at tt. Over the first 0.5 us at tt, 1e-3 read the charging
+* current about 10% low, which makes the timeline late, not early.
 alterparam rf_on = 1
 alterparam clk_on = 1
 reset
+option reltol=1e-3
 alter rramp = 1e12
 tran 10p 10u 0 50p
 

@@ -119,3 +119,51 @@ Three cascaded pairs, each multiplying the next tail, steepened it to 74 mV a
 decade at low current. The diode-stack divider carries only 0.04 to 0.4 nA, so
 its tap pole lay far below the loop's crossover, and a capacitor divider in
 the same ratio was placed beside it.
+
+13. Synchronous rectifier forms
+-------------------------------
+
+A gate inverter driven from the stage's own switching node lagged it, so
+both switches conducted together at each transition and the stage ran
+backwards (-4 to -13 uA at every stage voltage). Gates held statically at the
+far rail gave 25% at tt, but a stage collapsed below about 1.35 V and slow
+had no balanced operating point. The rectifier now biases each gate at 0.6 of
+the stage voltage through filtered rhigh dividers, with a replica clamp that
+limits the bias at fast (doc/plan_changes.rst, section 1). Without the clamp,
+fast gave 3.6 uA into ``vstore`` at 1.73 V. With filter capacitors small
+against the switch's gate, the gate followed the switching node in phase and
+the drive was lost, so the filters are 0.94 pF.
+
+14. Detector bench read its own dip
+-----------------------------------
+
+The detector benches drove a 60 fF storage node through 1 kohm. Charging the
+gate load of ``det`` at the flip dipped that node by 10 to 19 mV just as the
+threshold was read, and faster comparators then stopped ngspice. The benches
+now use the 2.2 nF store behind 10 ohm.
+
+15. Faster detector stopped ngspice
+-----------------------------------
+
+The clamped current comparator ran one of 20 typical mismatch samples into
+"timestep too small". The charge tolerance ``chgtol=1e-16`` of failure 4 lets
+all 60 samples complete. Its decision is 2.07 us at tt and 4.72 us at slow, a
+dead zone near the trip of the clamped node still costing most of it.
+
+16. Reset lifted by the sequencer
+---------------------------------
+
+With the LDO raising the rail at about 4 V/us, the reset pins of the
+sequencer coupled ``rst_n`` up to about 15% of the rail, past 0.1 V at 0.55 V
+of rail. A 96 fF MIM capacitor on ``rst_n`` holds it to 6%, at the cost of a
+later release at the faster ramps (listed in signoff/pending).
+
+17. Clamp soft at the top
+-------------------------
+
+Near 0.2 mA the small device of each pair went into moderate inversion and
+the transfer flattened to 133 mV a decade. A fourth pair, 1:32 offsets and
+wide, short late pairs brought the 0.2 mA point from 2.245 to 2.161 V at tt,
+but fast still peaks at 2.207 V and the knee spreads 62 mV over corners. A
+width parameter written as ``w={P}u`` did not give P um in ngspice and turned
+the shunt fully on, so the clamp has plain values only.

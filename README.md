@@ -67,7 +67,51 @@ The blocks are one subcircuit a file under `circuits/`.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from the schematic (no block is drawn yet) in
+ngspice through `signoff sim signoff/eucrad.toml BENCH --corner C` on the
+commit that carries this table, with the kit's corners: tt at 27 C, slow (ss,
+0 C, wcs passives) and fast (ff, 70 C, bcs passives). Ranges over mismatch
+are 20 samples. The table gives each row of the specification and of the
+project's own review cases with its limit.
+
+| Row                         | Bench             | Limit            | tt            | slow          | fast          |
+|-----------------------------|-------------------|------------------|---------------|---------------|---------------|
+| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.4 | 33.3 | 32.7 |
+| Match share (%)             | `efficiency`      |                  | 76.2          | 73.0          | 77.8          |
+| Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.6          | 20.8          | 18.2          |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | SYS_TT_VLDO   | SYS_SLOW_VLDO | SYS_FAST_VLDO |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | SYS_TT_PG     | SYS_SLOW_PG   | SYS_FAST_PG   |
+| Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
+| Falling threshold (V)       | `detector`        | at least 1.40    | 1.546 to 1.659 | 1.513 to 1.639 | 1.539 to 1.649 |
+| Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.143 to 0.173 | 0.138 to 0.168 | 0.170 to 0.198 |
+| Transitions on a rippled fall | `ripple`        | exactly 1        | 1             | 1             | 1             |
+| Detector decision, rising (us) | `decision`     | at most 0.3      | 2.07          | 4.72          | 1.55          |
+| LDO phase margin, worst of grid (deg) | `ldo_ac` | at least 45     | 57.6          | 63.5          | 51.8          |
+| LDO enable to 0.9 V (us)    | `ldo_enable`      | at most 1.0      | 0.23          | 0.32          | 0.35          |
+| Reference within 2% at `vstore` (V) | `refstart` | at most 1.40    | 1.264         | 1.314         | 1.173         |
+| Reference at 2.2 V (V)      | `refstart`        | at least 0.3     | 0.860         | 0.847         | 0.865         |
+| `vldo` at `vstore` = 1.40 V (V) | `rail`        | 1.12 to 1.28     | 1.213         | 1.192         | 1.221         |
+| Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.06          |               |               |
+| Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 15.8          | 12.0          | 30.5          |
+| Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.974         | 2.036         |
+| Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.179         | 2.132         | 2.207         |
+| Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 67.4          | 64.4          | 70.2          |
+| Cold start: steps with `det` high | `coldstart` | 0                | 0             | COLD_SLOW     | COLD_FAST     |
+| Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | COLD_SLOW_I   | COLD_FAST_I   |
+| Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
+| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.955        | 1.035         | 0.862         |
+
+The typical power-up run (`make sim`, schematic, tt) passes the rising
+threshold, decides and releases at the times below.
+
+TIMELINE
+
+The rows that are not met are listed with their figures in signoff/pending,
+together with the parts not built yet: the drawn core and its extraction,
+the SystemVerilog model, the planted faults, the OpenROAD flow of the
+sequencer and `make sweep`. The rectifier departs from the specification in
+one respect, which signoff/pending also lists: its threshold compensation is
+static and partial, not synchronous (doc/plan_changes.rst, section 1).
 
 ## 4 Use
 
