@@ -72,7 +72,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.88, 4.42 and 1.14 us falling, against 0.3 us. Open and listed. STATUS_R6_SYSTEM
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.88, 4.42 and 1.14 us falling, against 0.3 us. Open and listed. In the power-up run (``system``, reltol 1e-3 for the power-up) ``det`` rose 3.60 us (tt) and 3.74 us (slow) after the start 20 mV below the measured threshold; that run did not print the decision time itself, because its threshold-crossing measure failed (now fixed).
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail
@@ -80,7 +80,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - An always-on pull-down of about 20 nA, and release only between 0.7
        and 0.9 V of rail.
      - ``level_shifter`` (own rows ``shifter_hold_*``) and ``system``'s
-       ``release_cycles``: ``level_shifter`` run at tt, slow and fast without mismatch. ``rst_n`` stays below 0.1 V until at least 0.75 V of rail at every ramp and corner, but releases above 0.9 V at slow and at the faster ramps (listed). The 20-sample runs at slow and fast were not made. STATUS_R7_SYSTEM
+       ``release_cycles``: ``level_shifter`` run at tt, slow and fast without mismatch. ``rst_n`` stays below 0.1 V until at least 0.75 V of rail at every ramp and corner, but releases above 0.9 V at slow and at the faster ramps (listed). The 20-sample runs at slow and fast were not made. ``system`` counted 7 edges at tt and 8 at slow. At tt ``rst_n`` crossed the 0.6 V of the count 43 ns after a clock edge that the flip-flops already took as released, so the row is listed.
    * - R8
      - major
      - A plain diode stack cannot both leak at most 50 nA at 1.85 V and
@@ -125,7 +125,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        near its value. While ``ref_ok`` is low, ``det`` stays low and the
        shunt stays off.
      - ``coldstart`` (own rows ``coldstart_det``, ``coldstart_charge``):
-       STATUS_R13
+       run at tt, slow and fast. No step has ``det`` high, ``ref_ok`` stays low through the 0.5 us steps, and the least net charging current is 17.6, 17.6 and 12.7 uA. Met.
    * - R14
      - major
      - A high-gain comparator driving the shunt gate puts a second pole below
@@ -146,7 +146,15 @@ its figure. Every figure is from the schematic, with the bench and corner named.
 ========================
 
 The reading could not show whether the whole-circuit run fits the CI budget.
-STATUS_CPU
+It was measured. With the tolerance of the other benches (reltol 1e-4) the
+first 0.5 us of the power-up took 208 s at tt, so 10 us take about 70 minutes,
+and a run with the bench's 60-minute limit timed out. A larger maximum step
+(100 ps) saved little (196 s); reltol 1e-3 took 81 s and read the charging
+current about 10% low, which makes the timeline late rather than early. The
+power-up part of ``system`` therefore runs at reltol 1e-3, and the whole
+bench takes about 35 minutes a corner, above the plan's 20 minutes. The
+three corners run side by side, so CI takes about 40 minutes against its
+30-minute aim. ``coldstart`` takes about 30 minutes a corner.
 
 3 Review of the changed architecture
 ====================================

@@ -68,8 +68,8 @@ The blocks are one subcircuit a file under `circuits/`.
 ## 3 Results
 
 Every figure below comes from the schematic (no block is drawn yet) in
-ngspice through `signoff sim signoff/eucrad.toml BENCH --corner C` on the
-commit that carries this table, with the kit's corners: tt at 27 C, slow (ss,
+ngspice, through `signoff sim signoff/eucrad.toml BENCH --corner C` on the
+blocks as committed, with the kit's corners: tt at 27 C, slow (ss,
 0 C, wcs passives) and fast (ff, 70 C, bcs passives). Ranges over mismatch
 are 20 samples. The table gives each row of the specification and of the
 project's own review cases with its limit.
@@ -79,8 +79,8 @@ project's own review cases with its limit.
 | Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.4 | 33.3 | 32.7 |
 | Match share (%)             | `efficiency`      |                  | 76.2          | 73.0          | 77.8          |
 | Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.6          | 20.8          | 18.2          |
-| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | SYS_TT_VLDO   | SYS_SLOW_VLDO | SYS_FAST_VLDO |
-| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | SYS_TT_PG     | SYS_SLOW_PG   | SYS_FAST_PG   |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.215         | 1.190         | not finished  |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.215         | 1.190         | not finished  |
 | Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
 | Falling threshold (V)       | `detector`        | at least 1.40    | 1.546 to 1.659 | 1.513 to 1.639 | 1.539 to 1.649 |
 | Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.143 to 0.173 | 0.138 to 0.168 | 0.170 to 0.198 |
@@ -96,15 +96,33 @@ project's own review cases with its limit.
 | Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.974         | 2.036         |
 | Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.179         | 2.132         | 2.207         |
 | Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 67.4          | 64.4          | 70.2          |
-| Cold start: steps with `det` high | `coldstart` | 0                | 0             | COLD_SLOW     | COLD_FAST     |
-| Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | COLD_SLOW_I   | COLD_FAST_I   |
+| Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
+| Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | 17.6          | 12.7          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
 | Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.955        | 1.035         | 0.862         |
 
 The typical power-up run (`make sim`, schematic, tt) passes the rising
 threshold, decides and releases at the times below.
 
-TIMELINE
+The power-up figures come from the `system` runs at tt and slow of a CI run
+on the schematic (the fast corner had not finished when this table was
+written). Times count from the start, 20 mV below the threshold that the same
+deck measures on a 1 V/ms ramp.
+
+| Step                                  | tt      | slow    |
+|---------------------------------------|---------|---------|
+| Measured rising threshold (V)         | 1.763   | 1.733   |
+| `det` high (us)                       | 3.60    | 3.74    |
+| `vldo` past 0.9 V (us)                | 3.86    | 4.46    |
+| `rst_n` released, 0.6 V (us)          | 4.80    | 5.75    |
+| `pgood` high (us)                     | 8.25    | 9.25    |
+| `vldo` at 10 us (V)                   | 1.215   | 1.190   |
+| Clock edges from release to `pgood`   | 7       | 8       |
+
+The edge count at tt is 7 because `rst_n` crossed 0.6 V 43 ns after a clock
+edge that the flip-flops already took as released. The power-up part of the
+run uses a relative tolerance of 1e-3 to fit CI (doc/design_review.rst,
+section 2).
 
 The rows that are not met are listed with their figures in signoff/pending,
 together with the parts not built yet: the drawn core and its extraction,
