@@ -48,6 +48,7 @@ tran 50n 300u 0 100n
 meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
 let vstart_v = vrise_v - 0.02
 echo "vrise_v = $&vrise_v"
+set vrise = $&vrise_v
 
 * power-up: operating point 20 mV below the threshold, then 10 us of RF
 alterparam vstart = $&vstart_v
@@ -66,7 +67,7 @@ meas tran vldo_v      find v(vldo)  at=10u
 meas tran pgood_v     find v(pgood) at=10u
 meas tran vldo_peak_v max  v(vldo)
 meas tran vstore_peak_v max v(vstore)
-meas tran t_threshold when v(vstore)=$&vrise_v rise=1
+meas tran t_threshold when v(vstore)=$vrise rise=1
 meas tran t_det       when v(xdut.det)=0.9 rise=1
 meas tran t_vldo09    when v(vldo)=0.9 rise=1
 meas tran t_release   when v(xdut.rst_n)=0.6 rise=1
