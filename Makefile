@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/eucrad.toml
 BENCHES := efficiency sensitivity system detector ripple ldo_ac refstart quiescent \
-           coldstart clamp_ac clamp_step rail ldo_enable level_shifter
+           coldstart clamp_ac clamp_step rail ldo_enable level_shifter sequencer_tran
 CORNERS := tt slow fast
 BENCH   ?= system
 CORNER  ?= tt
@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset signoff clean
+.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings clean
 
 all: netlist
 
@@ -79,6 +79,37 @@ signoff: netlist
 check: netlist logic-test signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside make check
+# ------------------------------------------------------------------------------
+# make crossings    each block's shortest bench at the four crossings, then
+#                   doc/crossings.rst from the printed figures
+
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := refstart rail detector ldo_enable ldo_ac clamp_leak clamp_step \
+                    rectifier_stage level_shifter sequencer_tran
+CROSSING_AT_ldo_ac := iload=0,1e-6,2e-5
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),\
+                   $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
+
+# Two runs at a time, one ngspice each. A failed run leaves its exit status
+# for the report instead of stopping the others.
+crossings: netlist
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches logic signoff; } > build/crossings/revision
+	$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
+
+build/crossings/%.status:
+	status=0; \
+	signoff sim $(CROSSINGS_CONFIG) $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) -j 1 \
+	    $(if $(CROSSING_AT_$(word 1,$(subst ., ,$*))),--at $(CROSSING_AT_$(word 1,$(subst ., ,$*)))) \
+	    --out build/crossings/$* > build/crossings/$*.log 2>&1 || status=$$?; \
+	echo $$status > $@
 
 clean:
 	rm -rf build

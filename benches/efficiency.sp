@@ -10,6 +10,7 @@ EUCRAD efficiency at -10 dBm into 80 kohm
 .param pin_dbm = -10
 .param rstore  = 80k
 .param vtrial  = 1.6
+.param vop     = {min(vtrial, 1.5)}
 
 * source and match
 xsource  src gnd  rf_source  pin_dbm={pin_dbm}
@@ -18,15 +19,18 @@ vin      src rf  0
 * storage node held at the trial voltage
 * The 2.2 nF store settles in milliseconds, so a source holds vstore and a
 * secant search finds the voltage at which the net current into it is zero.
-* The rectifier's stage and gate nodes start at their share of the trial
-* voltage.
+* The operating point is taken at no more than 1.5 V, below every corner's
+* rising threshold, and the source then ramps to the trial voltage in 30 ns.
+* Near the threshold the detector's operating point is bistable, and at slow
+* it failed to converge at 1.73 V. The rectifier's stage and gate nodes start
+* at their share of the starting voltage.
 cstore   vstore 0  2.2n
 rload    vstore 0  {rstore}
-vhold    vstore 0  {vtrial}
-.ic v(xdut.xcore.xrectifier.v1)={vtrial/3} v(xdut.xcore.xrectifier.v2)={2*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn1)={0.6*vtrial/3} v(xdut.xcore.xrectifier.gp1)={0.4*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn2)={1.6*vtrial/3} v(xdut.xcore.xrectifier.gp2)={1.4*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn3)={2.6*vtrial/3} v(xdut.xcore.xrectifier.gp3)={2.4*vtrial/3}
+vhold    vstore 0  pwl(0 {vop} 30n {vtrial})
+.ic v(xdut.xcore.xrectifier.v1)={vop/3} v(xdut.xcore.xrectifier.v2)={2*vop/3}
+.ic v(xdut.xcore.xrectifier.gn1)={0.6*vop/3} v(xdut.xcore.xrectifier.gp1)={0.4*vop/3}
+.ic v(xdut.xcore.xrectifier.gn2)={1.6*vop/3} v(xdut.xcore.xrectifier.gp2)={1.4*vop/3}
+.ic v(xdut.xcore.xrectifier.gn3)={2.6*vop/3} v(xdut.xcore.xrectifier.gp3)={2.4*vop/3}
 
 * clock low, no rail load
 vclk     clk 0  0

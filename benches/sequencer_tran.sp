@@ -18,11 +18,11 @@ xcclk  clk   0  cparasitic  c=5f
 xcrst  rst_n 0  cparasitic  c=5f
 xcpg   pgood 0  cparasitic  c=10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(pgood) v(vldo)
-tran 1n 7u 0 2n
+tran 1n 7u 0 0.5n
 
 meas tran rail_v find v(vldo) at=10n
 let half = 0.5*rail_v
@@ -30,15 +30,15 @@ meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_pgood   when v(pgood)=$&half rise=1
 
 * rising clk edges from release to pgood
-let cycles = 0
-let k = 1
-while k <= 13
-  meas tran t_edge when v(clk)=$&half rise=$&k
-  if (t_edge > t_release) & (t_edge < t_pgood)
-    let cycles = cycles + 1
-  end
-  let k = k + 1
-end
+* Counted on the vector, because a failed meas keeps its old value and would
+* count an edge twice.
+let clk_v  = v(clk)
+let n      = length(clk_v)
+let before = clk_v[0,n-2]
+let after  = clk_v[1,n-1]
+let t      = time[1,n-1]
+let edge   = (before lt half) * (after ge half) * (t gt t_release) * (t le t_pgood)
+let cycles = mean(edge)*length(edge)
 echo "release_cycles = $&cycles"
 
 meas tran pgood_v find v(pgood) at=6.9u

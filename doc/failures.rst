@@ -167,3 +167,46 @@ wide, short late pairs brought the 0.2 mA point from 2.245 to 2.161 V at tt,
 but fast still peaks at 2.207 V and the knee spreads 62 mV over corners. A
 width parameter written as ``w={P}u`` did not give P um in ngspice and turned
 the shunt fully on, so the clamp has plain values only.
+
+18. Detector decision still slow
+--------------------------------
+
+The clamped comparator holds ``x`` one NMOS gate-source drop below ``o3``.
+The follower's source sits near 1 V, and its body effect makes that drop
+larger than the gate-source drop of ``xm3``, so ``o3`` rests at ``vstore``
+and ``x`` lies about 0.17 V below the trip of ``xm3``. Near the threshold
+only the pair's imbalance, growing at about 1 nA/us at 3 mV/us on the tap,
+charges ``x`` across that gap. Three changes were tried on copies of the
+decision bench run directly in ngspice on the schematic.
+
+A weaker ``xm3`` (0.3u/4u) and a 2u follower lifted ``o3`` off the rail, but
+``o3`` still had to fall about 0.5 V to the trip of ``xm4`` with a gain of
+about 10 from ``x``. It decided in 2.07 us rising and 2.35 us falling at tt.
+
+Moving the hysteresis from the diode loads to the mirror outputs, so that
+the weaker side is scaled up by 3.6 instead of the stronger side down,
+raised the signal current at ``x`` about 3.6 fold. It gave 1.78 and 1.77 us
+at tt, 4.38 and 4.19 us at slow and 1.32 and 1.08 us at fast, and drew
+201 nA at 1.8 V, above the detector's share.
+
+Both changes together gave 1.75 and 2.03 us at tt. None was kept. The two
+followers leave a dead band of about 1.2 V at ``o3``, shared by the rising
+and falling trips, which a node driven by a few nA must cross. A follower in
+its own isolated p-well, or separate set and reset comparators joined in a
+latch, would narrow the swing; neither has been simulated.
+
+19. Reset release spread over ramp and corner
+---------------------------------------------
+
+The first level shifter released ``rst_n`` through a 0.5/12 um PMOS against
+the 20 nA hold-down and a 96 fF capacitor. Its slow edge let each flip-flop
+take its own point as the release, and at 3 V/us it released at 1.12 to
+1.20 V of rail (0.842 V at tt on the 0.03 V/us ramp). Two inverters now
+square the latch node and drive ``rst_n``, so the capacitor went, and a
+second hold-down of 1 uA, cut by the inverters at release, gives the latch a
+fast snap. At tt it releases at 0.753, 0.786 and 0.846 V on the three ramps
+(level_shifter bench, schematic). The release still follows the hv PMOS
+threshold, so slow gives 0.837, 0.871 and 0.933 V and fast 0.648, 0.679 and
+0.738 V against the 0.7 to 0.9 V window. The 90 mV from the slow to the fast
+ramp is the latch current's rise above its hold-down, which grows no faster
+with larger devices, because their capacitance grows with them.
