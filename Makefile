@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings clean
+.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings layout clean
 
 all: netlist
 
@@ -37,6 +37,28 @@ sim: netlist
 	mkdir -p build
 	signoff sim $(CONFIG) system --corner tt | tee build/system_tt.log
 	$(PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
+
+# ------------------------------------------------------------------------------
+# Core layout and its LVS schematic
+# ------------------------------------------------------------------------------
+# The LVS schematic is the core without the estimated wire loads (cparasitic),
+# which the extraction replaces with drawn ones.
+
+PYTHON_EXE ?= python3
+
+layout: build/layout/core.gds build/layout/core.spice build/layout/core_wells.spice
+
+build/layout/core.gds: layout/core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+build/layout/core.spice: circuits/core.spice circuits/rectifier.spice circuits/detector.spice
+	mkdir -p build/layout
+	grep -hv cparasitic $^ > $@
+
+# The same without the isolated p-wells, which signoff's LVS cannot read yet
+build/layout/core_wells.spice: build/layout/core.spice
+	grep -v isolbox $< > $@
 
 # ------------------------------------------------------------------------------
 # One bench at one corner

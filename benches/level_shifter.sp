@@ -34,7 +34,7 @@ xcrst1   rst1    0  cparasitic  c=15f
 xcrst2   rst2    0  cparasitic  c=15f
 xcrst3   rst3    0  cparasitic  c=15f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(rail1) v(rail2) v(rail3) v(rst1) v(rst2) v(rst3)
