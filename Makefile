@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings layout clean
+.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings layout layout-plot clean
 
 all: netlist
 
@@ -40,14 +40,15 @@ sim: netlist
 	$(PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
 
 # ------------------------------------------------------------------------------
-# Core layout and its LVS schematic
+# Core layout, its LVS schematic and its extraction
 # ------------------------------------------------------------------------------
 # The LVS schematic is the core without the estimated wire loads (cparasitic),
 # which the extraction replaces with drawn ones.
 
 PYTHON_EXE ?= python3
 
-layout: build/layout/core.gds build/layout/core.spice build/layout/core_wells.spice
+layout: build/layout/core.gds build/layout/core.spice build/layout/core_wells.spice \
+        build/extracted/core_own.spice
 
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
@@ -60,6 +61,18 @@ build/layout/core.spice: circuits/core.spice circuits/rectifier.spice circuits/d
 # The same without the isolated p-wells, which signoff's LVS cannot read yet
 build/layout/core_wells.spice: build/layout/core.spice
 	grep -v isolbox $< > $@
+
+# Magic's extraction, matched against the schematic without the isolated
+# p-wells, then the simulated netlist with them added back
+build/extracted/core.spice: build/layout/core.gds build/layout/core_wells.spice
+	signoff extract signoff/core.toml core -D schematic=build/layout/core_wells.spice -D extracted=
+
+build/extracted/core_own.spice: build/extracted/core.spice build/layout/core.spice scripts/add_wells.py
+	$(PYTHON) scripts/add_wells.py build/extracted/core.spice build/layout/core.spice $@
+
+# Layout picture for the documents, remade by hand
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/core_layout.png
 
 # ------------------------------------------------------------------------------
 # One bench at one corner

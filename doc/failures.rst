@@ -210,3 +210,45 @@ threshold, so slow gives 0.837, 0.871 and 0.933 V and fast 0.648, 0.679 and
 0.738 V against the 0.7 to 0.9 V window. The 90 mV from the slow to the fast
 ramp is the latch current's rise above its hold-down, which grows no faster
 with larger devices, because their capacitance grows with them.
+
+20. Switching nodes loaded by the first core layout
+---------------------------------------------------
+
+The first cut of the core layout put 58, 57 and 56 fF of wiring on ``s1`` to
+``s3`` and 28 fF on ``rf``, against 4 and 15 fF estimated. With the RF pad
+load, the core's efficiency fell to 15.6% at tt (``core_efficiency``,
+extracted), below the 25% row. Each switch's drain dropped in Metal2 past 23
+unused detector tracks to a track at the bottom of a shared channel, beside
+its source's drops, and the s trunk climbed 115 um to a coupling capacitor
+above the resistors. The rectifier now has its own device channel with the s
+tracks nearest the devices and one track a kind for the stage-local nets. Each
+coupling capacitor sits above its switches, and rf joins the top plates on
+TopMetal1. The switching nodes carry 24.5 to 25.6 fF and rf 20.9 fF, and
+``core_efficiency`` is 34.7% (tt), 29.8% (slow) and 31.1% (fast) on the
+extracted core.
+
+21. RF pad load lost from the extracted core
+--------------------------------------------
+
+The LVS schematic is built by removing every cparasitic line, which also
+removed the 60 fF RF pad load. That is no wire load, and the core layout holds
+no pad. Runs on the extraction then read high: 36.8% against 33.2% at tt for
+the same layout (``core_efficiency``, extracted). The core's efficiency bench
+adds the pad load at rf, and the top level must add it as well once it
+simulates the extracted core.
+
+22. Layout rules met by the first core layout
+---------------------------------------------
+
+The kit's DRC deck taught the following. The 1 um ntap1 PCell brought an
+nBuLay that NBL.a refused, so n-taps are drawn as Activ, Cont and Metal1 in
+NWell. A Metal4 trunk serving one channel was under the minimum area (M4.d)
+and now runs 0.3 um past its end tracks. The isolated well's tie ring had
+contacts on one side only (LU.d), and the PCell's full contact ring is used
+now. A top-plate tab missed the TopMetal1 of the 25 um MIM, which is inset by
+0.53 um (TM1.b), so tabs start 1.5 um inside the plate. An n-tap in
+ThickGateOx needs 0.62 um of NWell around it (NW.e1). Input-pair units more
+than 20 um from a p-tap broke LU.b, and every unit now has its own tap, which
+also keeps their wiring identical. For LVS the rhigh PCell's ``l`` is per
+stripe, so the stripe is (L - 1.18)/2 for two stripes and (L - 8.26)/8 for
+eight, rounded to the 10 nm grid.

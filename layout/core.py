@@ -70,17 +70,22 @@ def place(name, x, y, **params):
 # ==============================================================================
 # Each device row has a channel below it: one Metal3 track a net. Pins drop to
 # their track in Metal2 (devices) or Metal4 (capacitor plates), and Metal4
-# trunks join the tracks of one net in different channels.
+# trunks join the tracks of one net in different channels. Nets that never
+# share a column (the stage-local ones) may share a track.
 
 TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
+TRUNK_WIDTH = 0.2
 
 
 class Channel:
-    def __init__(self, y, nets):
-        self.track = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
+    def __init__(self, y, slots):
+        self.track = {}
+        for index, slot in enumerate(slots):
+            for net in (slot,) if isinstance(slot, str) else slot:
+                self.track[net] = y + 0.4 + index * TRACK_PITCH
         self.extent = {}
-        self.top = y + 0.4 + len(nets) * TRACK_PITCH
+        self.top = y + 0.4 + len(slots) * TRACK_PITCH
 
     def reach(self, net, x):
         low, high = self.extent.get(net, (x, x))
@@ -97,14 +102,19 @@ class Channel:
         self.reach(net, x)
 
     def draw(self):
+        drawn = []
         for net, (low, high) in self.extent.items():
             track = self.track[net]
+            for other, other_low, other_high in drawn:
+                if self.track[other] == track and low < other_high + 1.0 and other_low < high + 1.0:
+                    sys.exit(f"nets {net} and {other} meet on one track")
+            drawn.append((net, low, high))
             rect("Metal3", low - 0.15, track - TRACK_WIDTH / 2, high + 0.15, track + TRACK_WIDTH / 2)
 
 
 def trunk(net, x, channels, label=None):
     tracks = [channel.track[net] for channel in channels]
-    rect("Metal4", x - 0.15, min(tracks) - 0.3, x + 0.15, max(tracks) + 0.3)
+    rect("Metal4", x - TRUNK_WIDTH / 2, min(tracks) - 0.3, x + TRUNK_WIDTH / 2, max(tracks) + 0.3)
     for channel in channels:
         via(3, x, channel.track[net])
         channel.reach(net, x)
@@ -178,21 +188,23 @@ def resistor(x, y, length, bends, plus, minus, channel):
 # MIM capacitors
 # ==============================================================================
 # Each top plate leaves on its own TopMetal1 tab towards the channel below and
-# lands on Metal5 beside the bottom plate.
+# lands on Metal5 beside the bottom plate. A flipped capacitor has its top
+# plate tab on the right.
 
-def mim(x, y, size, top_net, bottom_net, channel):
+def mim(x, y, size, top_net, bottom_net, channel, flip=False):
     place("cmim", x, y, w=f"{size}u", l=f"{size}u")
+    tab_x = x + (size - 2.0 if flip else 2.0)
+    plate_x = x + (2.0 if flip else size - 2.0)
 
-    # top plate tab
-    tab_x = x + 2.0
+    # top plate tab, left on TopMetal1 where the channel has no track for it
     rect("TopMetal1", tab_x - 0.82, y + 1.5, tab_x + 0.82, y - 3.6)
-    rect("TopVia1", tab_x - 0.21, y - 3.0, tab_x + 0.21, y - 2.58)
-    rect("Metal5", tab_x - 0.4, y - 3.2, tab_x + 0.4, y - 2.38)
-    stack(tab_x, y - 2.79, 4, 5)
-    channel.drop(top_net, tab_x, y - 2.79, level=4)
+    if top_net in channel.track:
+        rect("TopVia1", tab_x - 0.21, y - 3.0, tab_x + 0.21, y - 2.58)
+        rect("Metal5", tab_x - 0.4, y - 3.2, tab_x + 0.4, y - 2.38)
+        stack(tab_x, y - 2.79, 4, 5)
+        channel.drop(top_net, tab_x, y - 2.79, level=4)
 
     # bottom plate tab
-    plate_x = x + size - 2.0
     rect("Metal5", plate_x - 0.4, y - 1.6, plate_x + 0.4, y)
     stack(plate_x, y - 1.2, 4, 5)
     channel.drop(bottom_net, plate_x, y - 1.2, level=4)
@@ -203,34 +215,43 @@ def mim(x, y, size, top_net, bottom_net, channel):
 # ==============================================================================
 # Three identical stage columns, so the RF path from rf through each coupling
 # capacitor to its switching node has the same shape in every stage. Stage-local
-# nets (s, gn, gp) use trunks inside their own column.
+# nets (s, gn, gp) use trunks inside their own column and share one track a
+# kind across the columns.
+# Every femtofarad on a switching node divides the RF swing, so each coupling
+# capacitor sits above its own switches, beside the isolated p-well, with its
+# bottom plate next to the PMOS. The s tracks lie nearest the rows, and the s
+# trunk keeps 1.3 um from its neighbour. rf joins the coupling capacitors' top
+# plates on TopMetal1 and never comes down.
 
-STAGE_PITCH = 36.0
+STAGE_PITCH = 40.0
 CAP = 25.0
-CAP_PITCH = 32.0
 
 stage_nets = [
     {"low": "gnd", "s": "s1", "gn": "gn1", "gp": "gp1", "high": "v1"},
     {"low": "v1", "s": "s2", "gn": "gn2", "gp": "gp2", "high": "v2"},
     {"low": "v2", "s": "s3", "gn": "gn3", "gp": "gp3", "high": "vstore"},
 ]
-all_stage_nets = ["gnd", "v1", "v2", "vstore", "s1", "s2", "s3",
-                  "gn1", "gn2", "gn3", "gp1", "gp2", "gp3"]
+stage_slots = ["gnd", "vstore", "v2", "v1", ("gp1", "gp2", "gp3"), ("gn1", "gn2", "gn3"),
+               ("s1", "s2", "s3")]
 
 detector_nets = ["gnd", "vstore", "vsense", "vref", "ib_det", "ref_ok", "det", "det_b",
                  "upper", "tap", "lower", "nbias", "common", "o3", "above", "drain_tap",
                  "drain_ref", "ext_t", "ext_r", "x", "nsink", "live_b", "live", "stack1", "stack2"]
-device_channel = Channel(0.0, all_stage_nets + detector_nets[2:])
-DEVICE_Y = device_channel.top + 1.5
-resistor_channel = Channel(DEVICE_Y + 32.0, all_stage_nets)
+
+# the detector's first channel lies level with the rectifier's
+detector_device_channel = Channel(0.0, detector_nets)
+DEVICE_Y = detector_device_channel.top + 1.5
+device_channel = Channel(DEVICE_Y - 1.9 - len(stage_slots) * TRACK_PITCH, stage_slots)
+resistor_channel = Channel(DEVICE_Y + 34.0, stage_slots)
 RESISTOR_Y = resistor_channel.top + 1.2
 cap_rows = []
 cap_y = RESISTOR_Y + 40.0
-for index in range(5):
-    channel = Channel(cap_y, ["rf", "gnd", "v1", "v2", "vstore", "s1", "s2", "s3",
-                              "gn1", "gn2", "gn3", "gp1", "gp2", "gp3"])
+for index in range(4):
+    channel = Channel(cap_y, stage_slots)
     cap_rows.append((channel, channel.top + 4.0))
     cap_y = channel.top + 4.0 + CAP + 2.0
+rectifier_channels = [device_channel, resistor_channel] + [channel for channel, _ in cap_rows]
+COUPLING_Y = DEVICE_Y + 7.0
 
 for stage, nets in enumerate(stage_nets):
     x0 = 6.0 + stage * STAGE_PITCH
@@ -261,18 +282,28 @@ for stage, nets in enumerate(stage_nets):
     rx = resistor(rx, RESISTOR_Y, 75, 1, nets["s"], nets["gp"], resistor_channel) + 1.0
     rx = resistor(rx, RESISTOR_Y, 300, 7, nets["low"], nets["gp"], resistor_channel) + 1.0
 
-    # coupling, then gate filter capacitors
+    # coupling capacitor
+    mim(x0 + 13.0, COUPLING_Y, CAP, "rf", nets["s"], device_channel, flip=True)
+
+    # gate filter capacitors
     cx = x0 + 6.0
-    plates = [("rf", nets["s"]), (nets["gn"], nets["low"]), (nets["gn"], nets["high"]),
+    plates = [(nets["gn"], nets["low"]), (nets["gn"], nets["high"]),
               (nets["gp"], nets["low"]), (nets["gp"], nets["high"])]
     for (channel, y), (top_net, bottom_net) in zip(cap_rows, plates):
         mim(cx, y, CAP, top_net, bottom_net, channel)
 
     # stage trunks
-    channels = [device_channel, resistor_channel] + [channel for channel, _ in cap_rows]
-    for slot, key in enumerate(["s", "gn", "gp"]):
-        used = [channel for channel in channels if nets[key] in channel.extent]
-        trunk(nets[key], x0 + 0.5 + slot * 1.0, used)
+    for key, offset in (("s", 0.5), ("gn", 2.0), ("gp", 3.0)):
+        used = [channel for channel in rectifier_channels if nets[key] in channel.extent]
+        trunk(nets[key], x0 + offset, used)
+
+# rf bar across the coupling capacitors' tabs, pin at the middle stage
+rf_y = COUPLING_Y - 3.6
+tab_x = 6.0 + 13.0 + CAP - 2.0
+rect("TopMetal1", tab_x - 0.82, rf_y, tab_x + 2 * STAGE_PITCH + 0.82, rf_y + 1.64)
+pin_x, pin_y = tab_x + STAGE_PITCH, rf_y + 0.82
+top.shapes(pin_layer["TopMetal1"]).insert(db.DBox(pin_x - 0.8, pin_y - 0.8, pin_x + 0.8, pin_y + 0.8))
+top.shapes(pin_layer["TopMetal1"]).insert(db.DText("rf", db.DTrans(pin_x, pin_y)))
 
 # stage storage capacitors
 store_x = 6.0 + 3 * STAGE_PITCH + 6.0
@@ -281,10 +312,9 @@ for (channel, y), net in zip(cap_rows[:2], ["v1", "v2"]):
 
 # shared rectifier trunks
 RIGHT = store_x + 24.0
-for slot, net in enumerate(["gnd", "v1", "v2", "vstore", "rf"]):
-    used = [channel for channel in [device_channel, resistor_channel] + [c for c, _ in cap_rows]
-            if net in channel.extent]
-    trunk(net, RIGHT + slot * 1.0, used, label="rf" if net == "rf" else None)
+for slot, net in enumerate(["gnd", "v1", "v2", "vstore"]):
+    used = [channel for channel in rectifier_channels if net in channel.extent]
+    trunk(net, RIGHT + slot * 1.0, used)
 
 # ==============================================================================
 # Detector
@@ -298,7 +328,7 @@ for slot, net in enumerate(["gnd", "v1", "v2", "vstore", "rf"]):
 DX = RIGHT + 8.0
 TRUNK_PITCH = 0.8
 row_x = DX + len(detector_nets) * TRUNK_PITCH + 3.0
-detector_channels = [device_channel]
+detector_channels = [detector_device_channel]
 
 
 def row(devices, y, channel, kind, well=None):
@@ -336,7 +366,7 @@ nmos_rows = [
     ("mdet_n", 1, 0.5, 1, "det", "det_b", "gnd", "gnd"),
 ]
 y = DEVICE_Y + 1.0
-row(nmos_rows, y, device_channel, "nmosHV")
+row(nmos_rows, y, detector_device_channel, "nmosHV")
 
 # loads, hysteresis, comparison and gating on vstore
 pmos_rows = [
@@ -405,9 +435,11 @@ rect("ThickGateOx", row_x - 2.5, DEVICE_Y - 0.5, row_x + 130.0, y - 2.0)
 PORTS = ("vstore", "vsense", "vref", "ib_det", "ref_ok", "det", "det_b", "gnd")
 for slot, net in enumerate(detector_nets):
     used = [channel for channel in detector_channels if net in channel.extent]
+    if net in ("gnd", "vstore"):
+        used.append(device_channel)  # the rectifier's rails
     trunk(net, DX + slot * TRUNK_PITCH, used, label=net if net in PORTS else None)
 
-for channel in [device_channel, resistor_channel] + [c for c, _ in cap_rows] + detector_channels[1:]:
+for channel in rectifier_channels + detector_channels:
     channel.draw()
 
 layout.write(OUTPUT)

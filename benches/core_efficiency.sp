@@ -1,0 +1,178 @@
+EUCRAD core efficiency at -10 dBm into 80 kohm
+* ------------------------------------------------------------------------------
+* core_efficiency.sp    Drawn core's efficiency at -10 dBm
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/circuits/reference.spice
+.include $ROOT/circuits/clamp.spice
+.include $ROOT/circuits/ldo.spice
+.include $ROOT/circuits/level_shifter.spice
+
+.param pin_dbm = -10
+.param rstore  = 80k
+.param vtrial  = 1.6
+.param vop     = {min(vtrial, 1.5)}
+
+* source and match
+xsource  src gnd  rf_source  pin_dbm={pin_dbm}
+vin      src rf  0
+
+* storage node held at the trial voltage
+* The 2.2 nF store settles in milliseconds, so a source holds vstore and a
+* secant search finds the voltage at which the net current into it is zero.
+* The operating point is taken at no more than 1.5 V, below every corner's
+* rising threshold, and the source then ramps to the trial voltage in 30 ns.
+* Near the threshold the detector's operating point is bistable, and at slow
+* it failed to converge at 1.73 V. The rectifier's stage and gate nodes start
+* at their share of the starting voltage.
+cstore   vstore 0  2.2n
+rload    vstore 0  {rstore}
+vhold    vstore 0  pwl(0 {vop} 30n {vtrial})
+.ic v(xcore.xrectifier.v1)={vop/3} v(xcore.xrectifier.v2)={2*vop/3}
+.ic v(xcore.xrectifier.gn1)={0.6*vop/3} v(xcore.xrectifier.gp1)={0.4*vop/3}
+.ic v(xcore.xrectifier.gn2)={1.6*vop/3} v(xcore.xrectifier.gp2)={1.4*vop/3}
+.ic v(xcore.xrectifier.gn3)={2.6*vop/3} v(xcore.xrectifier.gp3)={2.4*vop/3}
+
+* device under test
+* The storage domain and the level shifter as in the top level. The sequencer
+* is left out, because the rail stays off below the rising threshold.
+xcore       rf vstore vstore vref ib_det ref_ok det det_b gnd  core
+xreference  vstore vref ib_det ib_clamp ib_ldo ib_ls ref_ok gnd  reference
+xclamp      vstore vref ib_clamp ref_ok gnd                    clamp
+xldo        vstore det vref ib_ldo vldo gnd                    ldo
+xshifter    det det_b ib_ls vldo rst_n gnd                     level_shifter
+
+* RF pad and top-level wire loads
+* The pad lies outside the drawn core, so its load is added here as in the
+* rectifier's schematic.
+xcpad       rf     gnd  cparasitic  c=60f
+xwvref      vref   gnd  cparasitic  c=20f
+xwrefok     ref_ok gnd  cparasitic  c=15f
+xwdet       det    gnd  cparasitic  c=15f
+xwdetb      det_b  gnd  cparasitic  c=15f
+xwrst       rst_n  gnd  cparasitic  c=10f
+xwvstore    vstore gnd  cparasitic  c=60f
+xwvldo      vldo   gnd  cparasitic  c=40f
+
+* detector from power-up
+* Every trial starts with the detector low. It rises within the trial only if
+* the held vstore passes the rising threshold, and the LDO current then counts.
+.ic v(det)=0 v(vldo)=0 v(rst_n)=0
+
+.options method=gear reltol=1e-4 chgtol=1e-16
+
+.control
+set num_threads=1
+save i(vhold) i(vin) v(rf) v(det)
+
+* ------------------------------------------------------------------------------
+* Search
+* ------------------------------------------------------------------------------
+* Trials 1 and 2 bracket the root, the rest are secant steps (Illinois form
+* while bracketed). i(vhold) is the net current into vstore. Trials stay within
+* 1.0 to 3.0 V, outside which the held stage nodes start far from any state
+* the macro can reach.
+
+set va = 1.3
+set vb = 1.7
+set fa = 0
+set fb = 0
+set bracket = 0
+set count = 0
+repeat 4
+  if $count = 0
+    set vt = $va
+  end
+  if $count = 1
+    set vt = $vb
+  end
+  if $count > 1
+    let vnext = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
+    if vnext < 1.0
+      let vnext = 1.0
+    end
+    if vnext > 3.0
+      let vnext = 3.0
+    end
+    set vt = $&vnext
+  end
+
+  alterparam vtrial = $vt
+  reset
+  tran 20p 300n 0 20p
+  meas tran inet avg i(vhold) from=200n to=300n
+  set ft = $&inet
+
+  if $count = 0
+    set fa = $ft
+  end
+  if $count = 1
+    set fb = $ft
+    let sign = ($fa)*($fb)
+    if sign < 0
+      set bracket = 1
+    end
+  end
+  if $count > 1
+    let sign = ($ft)*($fb)
+    if $bracket = 1
+      if sign < 0
+        set va = $vb
+        set fa = $fb
+      else
+        let halved = ($fa)/2
+        set fa = $&halved
+      end
+    else
+      set va = $vb
+      set fa = $fb
+    end
+    set vb = $vt
+    set fb = $ft
+  end
+  let next = $count + 1
+  set count = $&next
+end
+
+* ------------------------------------------------------------------------------
+* Figures at the steady point
+* ------------------------------------------------------------------------------
+* The last trial lies within a few mV of the root. Its input power stands for
+* the steady one, and the load power is taken at the secant root itself.
+
+let vroot = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
+let prf = v(rf)*i(vin)
+meas tran pmacro avg prf from=200n to=300n
+meas tran vdet avg v(det) from=250n to=300n
+let pavail        = 1e-3*10^(-10/10)
+let vstore_v      = vroot
+let pload         = vroot*vroot/80e3
+let pce_pct       = 100*pload/pavail
+let match_pct     = 100*pmacro/pavail
+let rectifier_pct = 100*pload/pmacro
+let det           = vdet gt vroot/2
+set vst   = $&vstore_v
+set pce   = $&pce_pct
+set match = $&match_pct
+set rect  = $&rectifier_pct
+set state = $&det
+
+* current into vstore at the rising threshold less 20 mV
+* The nominal rising threshold of 1.75 V is used, since the detector's own
+* threshold is measured by its own testbench.
+alterparam vtrial = 1.73
+reset
+tran 20p 300n 0 20p
+meas tran irise avg i(vhold) from=200n to=300n
+let i_rise_ua = 1e6*(irise + 1.73/80e3)
+
+echo "vstore_v = $vst"
+echo "pce_pct = $pce"
+echo "match_pct = $match"
+echo "rectifier_pct = $rect"
+echo "i_rise_ua = $&i_rise_ua"
+echo "det = $state"
+.endc
+
+.end
