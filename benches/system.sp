@@ -67,21 +67,23 @@ meas tran vldo_v      find v(vldo)  at=10u
 meas tran pgood_v     find v(pgood) at=10u
 meas tran vldo_peak_v max  v(vldo)
 meas tran vstore_peak_v max v(vstore)
+* With RF applied, vstore's ripple can trip the detector before the mean
+* passes the threshold measured on the idle ramp (slow corner), so the
+* crossing and the decision time may not exist. Both are listed as measures
+* that may fail, and vstore_det_v gives the level at which det rose.
 meas tran t_threshold when v(vstore)=$vrise rise=1
+meas tran decision_s  trig v(vstore) val=$vrise rise=1 targ v(xdut.det) val=0.9 rise=1
+meas tran vstore_det_v find v(vstore) when v(xdut.det)=0.9 rise=1
 meas tran t_det       when v(xdut.det)=0.9 rise=1
 meas tran t_vldo09    when v(vldo)=0.9 rise=1
 meas tran t_release   when v(xdut.rst_n)=0.6 rise=1
 meas tran t_pgood     when v(pgood)=0.6 rise=1
 
-let t_threshold_us = t_threshold*1e6
 let t_det_us       = t_det*1e6
 let t_vldo09_us    = t_vldo09*1e6
 let t_release_us   = t_release*1e6
 let t_pgood_us     = t_pgood*1e6
-let decision_us    = (t_det - t_threshold)*1e6
-echo "t_threshold_us = $&t_threshold_us"
 echo "t_det_us = $&t_det_us"
-echo "decision_us = $&decision_us"
 echo "t_vldo09_us = $&t_vldo09_us"
 echo "t_release_us = $&t_release_us"
 echo "t_pgood_us = $&t_pgood_us"

@@ -50,14 +50,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - At least 14.5 uA into ``vstore`` at 1.83 V at slow and fast, with the
        charge step budgeted at 3.2 us.
      - ``efficiency`` prints ``i_rise_ua`` (own row ``charge_current``):
-       run at every corner, 21.6 uA (tt), 20.8 uA (slow), 18.2 uA (fast). Met.
+       run at every corner, 21.5 uA (tt), 20.3 uA (slow), 17.9 uA (fast). Met.
    * - R4
      - major
      - An L match with a Q-30 coil into 1.5 kohm and 0.4 pF delivers only
        0.76, and a corner shift of the input capacitance detunes it further.
      - Rectifier input at most 1.1 kohm in parallel with 0.25 pF, one set of
        match values tuned at tt for every corner.
-     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: run at every corner. ``match_pct`` is 76.2, 73.0 and 77.8% and ``rectifier_pct`` 49.1, 45.6 and 42.0% (tt, slow, fast). The input at tt is 1.99 kohm in parallel with 0.18 pF, so the 1.1 kohm of the fix is not met, and the plus or minus 15% input sweep belongs to ``make sweep``, which is not built.
+     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: run at every corner. ``match_pct`` is 76.2, 72.9 and 77.8% and ``rectifier_pct`` 48.7, 46.0 and 41.6% (tt, slow, fast). The input at tt is 1.99 kohm in parallel with 0.18 pF, so the 1.1 kohm of the fix is not met, and the plus or minus 15% input sweep belongs to ``make sweep``, which is not built.
    * - R5
      - major
      - The threshold budget left out the reference's own mismatch, which
@@ -72,7 +72,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.88, 4.42 and 1.14 us falling, against 0.3 us. Open and listed. In the power-up run (``system``, reltol 1e-3 for the power-up) ``det`` rose 3.60 us (tt) and 3.74 us (slow) after the start 20 mV below the measured threshold; that run did not print the decision time itself, because its threshold-crossing measure failed (now fixed).
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. In the power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.28 us later (``decision_us``).
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail
@@ -89,7 +89,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - The shunt is driven when a tap of the stack passes ``vref``, which
        puts the knee at 2.05 V plus or minus 3%.
      - ``clamp_leak``, ``clamp_step``; the 0 dBm sweep belongs to the corners
-       work: ``clamp_leak`` at every corner draws 15.8, 12.0 and 30.5 nA at 1.85 V (tt, slow, fast), within 50 nA. The 0 dBm sweep is not built.
+       work: ``clamp_leak`` at every corner draws 15.8, 12.0 and 30.5 nA at 1.85 V (tt, slow, fast), within 50 nA. ``lv_stress`` (own row ``lv_stress_vstore``) holds the macro at 0 dBm with no rail load: ``vstore`` peaks at 2.145, 2.099 and 2.178 V (tt, slow, fast), below 2.2 V. The 0 dBm point of ``make sweep`` is not built.
    * - R9
      - major
      - Six flip-flops clocked at 2 MHz draw about 0.36 uA through the LDO,
@@ -102,7 +102,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        steady-state search can settle in either detector state.
      - The efficiency bench takes the state that power-up leads to and the
        quiescent bench sets ``det`` high; both print ``det``.
-     - ``efficiency`` and ``quiescent`` print ``det``: ``efficiency`` at tt settles at 1.729 V with ``det`` low, the state that power-up leads to, at 37.4%. The run in the other state was not made. ``quiescent`` prints ``det`` = 1.
+     - ``efficiency`` and ``quiescent`` print ``det``: ``efficiency`` settles with ``det`` low, the state that power-up leads to, at 1.723, 1.638 and 1.609 V and 37.1, 33.6 and 32.4% (tt, slow, fast). The run in the other state was not made. ``quiescent`` prints ``det`` = 1.
    * - R11
      - minor
      - The LDO's zero-load output pole was computed with too small a slope
@@ -114,7 +114,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - Gates taken one node further would put more than 1.65 V across lv
        devices at 2.2 V.
      - Gates reach only the neighbouring node.
-     - Largest lv terminal voltage at 0 dBm: a run of the rectifier alone at 0 dBm with ``vstore`` held at 2.2 V gave at most 1.16 V across any lv terminal pair (slow). ``make sweep`` is not built.
+     - ``lv_stress`` (own row ``lv_stress_pairs``, at most 1.65 V) runs core, reference, clamp and LDO at 0 dBm with ``vstore`` where the clamp holds it. The largest voltage between two terminals of any rectifier lv MOS is 1.121, 1.144 and 1.102 V (tt, slow, fast), each the drain to source of the first stage's NMOS. Met, so the top stage stays sg13_lv.
    * - R13
      - blocker
      - From a cold start with RF applied, a reference that is still low lies

@@ -76,9 +76,9 @@ project's own review cases with its limit.
 
 | Row                         | Bench             | Limit            | tt            | slow          | fast          |
 |-----------------------------|-------------------|------------------|---------------|---------------|---------------|
-| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.4 | 33.3 | 32.7 |
-| Match share (%)             | `efficiency`      |                  | 76.2          | 73.0          | 77.8          |
-| Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.6          | 20.8          | 18.2          |
+| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.1 | 33.6 | 32.4 |
+| Match share (%)             | `efficiency`      |                  | 76.2          | 72.9          | 77.8          |
+| Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.5          | 20.3          | 17.9          |
 | Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.215         | 1.190         | not finished  |
 | Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.215         | 1.190         | not finished  |
 | Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
@@ -99,7 +99,10 @@ project's own review cases with its limit.
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
 | Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | 17.6          | 12.7          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
-| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.955        | 1.035         | 0.862         |
+| Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.739 to 0.763 | 0.823 to 0.847 | 0.634 to 0.658 |
+| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.780 to 0.803 | 0.865 to 0.889 | 0.674 to 0.697 |
+| Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.835 to 0.859 | 0.922 to 0.947 | 0.728 to 0.752 |
+| Clock edges, release to `pgood`, sequencer alone | `sequencer_tran` | exactly 8 | 8 | 8       | 8             |
 
 The typical power-up run (`make sim`, schematic, tt) passes the rising
 threshold, decides and releases at the times below.
