@@ -80,7 +80,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - An always-on pull-down of about 20 nA, and release only between 0.7
        and 0.9 V of rail.
      - ``level_shifter`` (own rows ``shifter_hold_*``) and ``system``'s
-       ``release_cycles``: ``level_shifter`` run at tt, slow and fast without mismatch. ``rst_n`` stays below 0.1 V until at least 0.75 V of rail at every ramp and corner, but releases above 0.9 V at slow and at the faster ramps (listed). The 20-sample runs at slow and fast were not made. ``system`` counted 7 edges at tt and 8 at slow. At tt ``rst_n`` crossed the 0.6 V of the count 43 ns after a clock edge that the flip-flops already took as released, so the row is listed.
+       ``release_cycles``: ``level_shifter`` run at tt, slow and fast with 20 samples each. Two inverters now square the latch node, and a 1 uA hold-down that they cut at release gives a fast snap (doc/failures.rst, note 19). ``rst_n`` stays below 0.1 V until at least 0.634 V of rail at every ramp, corner and sample. The release lies in 0.7 to 0.9 V at tt on all three ramps, but falls to 0.634 to 0.697 V at fast on the slower ramps and rises to 0.922 to 0.947 V at slow on the 3 V/us ramp, so those rows are listed. ``system`` counts 8 edges from release to ``pgood`` at tt, slow and fast, and ``sequencer_tran`` (own row ``sequencer_cycles``) counts 8 on the kit-cell netlist alone at every corner. The edge count is met, and the release window is open.
    * - R8
      - major
      - A plain diode stack cannot both leak at most 50 nA at 1.85 V and

@@ -79,8 +79,8 @@ project's own review cases with its limit.
 | Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.1 | 33.6 | 32.4 |
 | Match share (%)             | `efficiency`      |                  | 76.2          | 72.9          | 77.8          |
 | Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.5          | 20.3          | 17.9          |
-| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.215         | 1.190         | not finished  |
-| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.215         | 1.190         | not finished  |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.215         | 1.194         | 1.220         |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.215         | 1.194         | 1.220         |
 | Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
 | Falling threshold (V)       | `detector`        | at least 1.40    | 1.546 to 1.659 | 1.513 to 1.639 | 1.539 to 1.649 |
 | Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.143 to 0.173 | 0.138 to 0.168 | 0.170 to 0.198 |
@@ -107,30 +107,55 @@ project's own review cases with its limit.
 The typical power-up run (`make sim`, schematic, tt) passes the rising
 threshold, decides and releases at the times below.
 
-The power-up figures come from the `system` runs at tt and slow of a CI run
-on the schematic (the fast corner had not finished when this table was
-written). Times count from the start, 20 mV below the threshold that the same
-deck measures on a 1 V/ms ramp.
+The power-up figures come from `signoff sim signoff/eucrad.toml system
+--corner C` on the schematic of the circuits in commit 99d6346, one run a
+corner. Times count from the start, 20 mV below the threshold that the same
+deck measures on an idle 1 V/ms ramp.
 
-| Step                                  | tt      | slow    |
-|---------------------------------------|---------|---------|
-| Measured rising threshold (V)         | 1.763   | 1.733   |
-| `det` high (us)                       | 3.60    | 3.74    |
-| `vldo` past 0.9 V (us)                | 3.86    | 4.46    |
-| `rst_n` released, 0.6 V (us)          | 4.80    | 5.75    |
-| `pgood` high (us)                     | 8.25    | 9.25    |
-| `vldo` at 10 us (V)                   | 1.215   | 1.190   |
-| Clock edges from release to `pgood`   | 7       | 8       |
+| Step                                  | tt      | slow    | fast    |
+|---------------------------------------|---------|---------|---------|
+| Measured rising threshold (V)         | 1.763   | 1.744   | 1.781   |
+| `vstore` passes the threshold (us)    | 2.31    | never   | 2.75    |
+| `det` high (us)                       | 3.60    | 1.53    | 3.81    |
+| `rst_n` released, 0.6 V (us)          | 3.83    | 2.22    | 3.97    |
+| `vldo` past 0.9 V (us)                | 3.87    | 2.30    | 4.00    |
+| `pgood` high (us)                     | 7.75    | 5.75    | 7.75    |
+| `vldo` at 10 us (V)                   | 1.215   | 1.194   | 1.220   |
+| Clock edges from release to `pgood`   | 8       | 8       | 8       |
 
-The edge count at tt is 7 because `rst_n` crossed 0.6 V 43 ns after a clock
-edge that the flip-flops already took as released. The power-up part of the
-run uses a relative tolerance of 1e-3 to fit CI (doc/design_review.rst,
-section 2).
+At slow the detector rose with `vstore` at 1.737 V, below the threshold
+measured on the idle ramp, because the RF ripple on `vstore` reaches the
+divider. The decision took 1.28 us at tt and 1.06 us at fast. While the rail
+passes about 0.4 V, `pgood` shows a 0.27 V spike before the flip-flops' reset
+takes hold (doc/system_tt.png). The power-up part of the run uses a relative
+tolerance of 1e-3 to fit CI (doc/design_review.rst, section 2).
+
+The plot below is drawn by scripts/plot_system.py from the tt run.
+
+![Power-up at tt](doc/system_tt.png)
+
+The core (rectifier and detector) is drawn by layout/core.py (`make layout`)
+from the kit's PCells. Its DRC is clean in the kit's deck. Magic's
+extraction, matched against the schematic without the two isolated p-wells
+that signoff cannot read yet, gives 77,538 um2 (`core.area_um2`) and
+1,188 fF of wiring (`core.wiring_fF`), and the simulated netlist adds the
+wells back. On that extraction the core's own row in signoff/core.toml
+(`core_efficiency`, at least 25%) reads 34.7% at tt, 29.8% at slow and 31.1%
+at fast (`signoff run signoff/core.toml`, extracted core, other blocks
+schematic). The figures in the table above still come from the schematic
+core, and signoff/core.toml is not yet part of `make check`. The picture is
+drawn by scripts/plot_layout.py (`make layout-plot`).
+
+![Core layout](doc/core_layout.png)
 
 The rows that are not met are listed with their figures in signoff/pending,
-together with the parts not built yet: the drawn core and its extraction,
-the SystemVerilog model, the planted faults, the OpenROAD flow of the
-sequencer and `make sweep`. The rectifier departs from the specification in
+together with the parts not built yet: the extracted core in the macro's
+runs, the SystemVerilog model, the logic and model faults, the OpenROAD flow
+of the sequencer and `make sweep`. One circuit fault is planted
+(tests/faults/detector_divider_width.patch, the top divider device drawn at
+2 um instead of 20 um), and `signoff run` must catch it on the
+detector_rising row. `make crossings` runs each block's shortest bench at the
+four corner crossings outside CI and writes doc/crossings.rst. The rectifier departs from the specification in
 one respect, which signoff/pending also lists: its threshold compensation is
 static and partial, not synchronous (doc/plan_changes.rst, section 1).
 
