@@ -92,10 +92,10 @@ project's own review cases with its limit.
 | Reference at 2.2 V (V)      | `refstart`        | at least 0.3     | 0.860         | 0.847         | 0.865         |
 | `vldo` at `vstore` = 1.40 V (V) | `rail`        | 1.12 to 1.28     | 1.213         | 1.192         | 1.221         |
 | Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.06          |               |               |
-| Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 8.9           | 5.2           | 25.1          |
-| Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.994         | 2.022         |
-| Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.158         | 2.139         | 2.162         |
-| Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 63.3          | 63.5          | 60.7          |
+| Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 15.8          | 12.0          | 30.5          |
+| Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.974         | 2.036         |
+| Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.179         | 2.132         | 2.207         |
+| Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 67.4          | 64.4          | 70.2          |
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
 | Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | 17.6          | 12.7          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
