@@ -252,3 +252,20 @@ than 20 um from a p-tap broke LU.b, and every unit now has its own tap, which
 also keeps their wiring identical. For LVS the rhigh PCell's ``l`` is per
 stripe, so the stripe is (L - 1.18)/2 for two stripes and (L - 8.26)/8 for
 eight, rounded to the 10 nm grid.
+
+23. Five-pair clamp took the slow power-up to 0 V
+-------------------------------------------------
+
+A five-pair clamp (commit b24dcac) met its knee and step peak at every corner
+on its own benches: knee 1.994, 2.014 and 2.022 V, peak 2.139, 2.158 and
+2.162 V (slow, tt, fast, clamp_leak and clamp_step, schematic). Short
+devices paired with long ones cancelled most of the process shift of
+``vref``, and the fifth pair steepened the transfer. In the CI run of that
+commit the power-up's operating point at slow no longer converged by gmin
+stepping. ngspice fell back to a transient operating point, which does not
+hold the ``.ic`` on ``vstore``, so the power-up started at 0 V, ``det`` never
+rose, and startup_ldo, startup_pgood and release_cycles at slow gave no value
+(SIGNOFF FAIL). The change was taken back, and the clamp rows stay open with
+the four-pair figures. The five-pair clamp can return once the power-up holds
+``vstore`` at its start through the operating point by a bench element
+rather than by ``.ic`` alone, and the slow system run has been repeated.
