@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset signoff crossings layout layout-plot clean
+.PHONY: all netlist sim bench check logic-test logic-reset logic-flow signoff crossings layout layout-plot clean
 
 all: netlist
 
@@ -108,6 +108,10 @@ logic-test: build/logic/sg13g2_lgcp_1.v
 logic-reset: build/logic/sg13g2_lgcp_1.v
 	iverilog -g2012 -o build/logic/reset_row.vvp tests/logic/sequencer_reset_tb.sv logic/sequencer.sv $< $(KIT_VERILOG)/sg13g2_udp.v
 	vvp -n build/logic/reset_row.vvp
+
+# sequencer through ORFS, for the logic_flow rows
+logic-flow:
+	logic/flow/run.sh
 
 signoff: netlist
 	signoff run $(CONFIG)
