@@ -34,10 +34,16 @@ build/logic/sequencer.spice: logic/sequencer.sv logic/synth.tcl
 # Typical power-up run
 # ------------------------------------------------------------------------------
 
-sim: netlist
-	mkdir -p build
+# Plots take matplotlib from a virtual environment of the build, made once.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+sim: netlist $(PLOT_PYTHON)
 	signoff sim $(CONFIG) system --corner tt | tee build/system_tt.log
-	$(PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
+	$(PLOT_PYTHON) scripts/plot_system.py build/signoff/eucrad.sim.system/spec/system/tt build/system_tt.png
 
 # ------------------------------------------------------------------------------
 # Core layout, its LVS schematic and its extraction

@@ -33,14 +33,17 @@ lbreak   tap_div tap     1e12
 cinject  tap     inject  1
 vinject  inject  0       dc 0 ac 1
 
-.options method=gear reltol=1e-4
+* The divider carries about 10 pA at the slow corner. The simulator's default
+* gmin of 1 pS at each gate on the tap would load it and move the knee, so
+* gmin is set far below it.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
 save v(vstore) v(tap) v(tap_div) v(vref) i(vmeter) i(vhold)
 
 * shunt currents from the knee to 0 dBm
 set pm_worst = 180
-foreach ishunt 3u 10u 30u 100u 200u
+foreach ishunt 1u 3u 10u 30u 100u 200u
   dc vhold 1.8 2.4 1m
   let ishunt_meas = i(vmeter)
   meas dc vhold_v find v(vstore) when ishunt_meas=$ishunt rise=1
@@ -59,6 +62,9 @@ foreach ishunt 3u 10u 30u 100u 200u
   meas ac ugf_hz when gain_db=0 fall=1
   meas ac phase_ugf find phase_deg at=ugf_hz
   let pm = 180 + phase_ugf
+  if pm > 180
+    let pm = pm - 360
+  end
   echo "ishunt $ishunt vstore $vstore_text feed_ua $feed_text vref $vref_text ugf_hz $&ugf_hz pm $&pm"
   if pm < $pm_worst
     set pm_worst = "$&pm"

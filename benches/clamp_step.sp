@@ -24,7 +24,10 @@ xcload_vref  vref     0        cparasitic  c=300f
 * device under test
 xclamp   vstore vref ib_clamp ref_ok 0  clamp
 
-.options method=gear reltol=1e-4
+* The divider carries about 10 pA at the slow corner. The simulator's default
+* gmin of 1 pS at each gate on the tap would load it and move the knee, so
+* gmin is set far below it.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
 save v(vstore) v(vref) v(ref_ok)

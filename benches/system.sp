@@ -20,7 +20,14 @@ xsource  rf gnd  rf_source  pin_dbm={pin_dbm}  enable={rf_on}
 * storage node and threshold ramp
 cstore   vstore 0  2.2n
 rramp    vstore ramp  {rramp}
-vramp    ramp 0  pwl(0 1.60  300u 1.90)
+vramp    ramp 0  pwl(0 {vstart}  300u {vstart+0.3})
+
+* vstore held at the ramp's start through the operating point and the first
+* 10 ps, then let go: the start holds even where ngspice falls back to a
+* transient operating point, which drops the .ic below
+vhold    hold 0  pwl(0 1  10p 0)
+shold    vstore ramp hold 0  hold_sw
+.model hold_sw sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * rail load
 rload    vldo 0  120k
@@ -60,6 +67,12 @@ alterparam rf_on = 1
 alterparam clk_on = 1
 reset
 option reltol=1e-3
+
+* At slow, the clamp's pA divider stops gmin stepping, and the transient
+* operating point that ngspice falls back to leaves the reference in its
+* start-up kick, about 130 mV high, so det never rose. A 1 Tohm shunt on every
+* node lets gmin stepping converge. It draws under 2 pA from vstore.
+option rshunt=1e12
 alter rramp = 1e12
 tran 10p 10u 0 50p
 

@@ -39,40 +39,53 @@ xcw_tap   tap       gnd       cparasitic  c=10f
 * ==============================================================================
 
 .subckt clamp_amp vstore tap vref ib_clamp ref_ok gnd
-* Four pairs in cascade, each tail the mirrored output of the one before, so
-* their exponential gains multiply. Every pair is offset 1:32 against the tap,
-* so it stays in its exponential range up to 0.2 mA of shunt current. The late
-* pairs are wide because their small side carries up to a few hundred nA and
-* must stay in weak inversion.
+* Five pairs in cascade, each tail the mirrored output of the one before, so
+* their exponential gains multiply and every internal current scales with the
+* shunt current. Each pair is offset against the tap so that it stays in its
+* exponential range up to 0.2 mA of shunt current.
+*
+* Pairs 1, 2 and 5 pair a short device with a long one, placed so that the
+* side that raises the output gains at the fast corner (the short tap device
+* in the nmos pairs, the short vref device in the pmos pair). Short devices
+* move further with the process, which cancels most of vref's process shift
+* at the knee.
 
 * bias and enable
 xmbias    ib_clamp  ib_clamp  gnd       gnd       sg13_hv_nmos  w=1u      l=4u
-xmtail1   tail1     ib_clamp  gnd       gnd       sg13_hv_nmos  w=0.5u    l=4u
+xmtail1   tail1     ib_clamp  gnd       gnd       sg13_hv_nmos  w=0.5u    l=8u    $ about 8 nA, sets the knee
 xmen      common1   ref_ok    tail1     gnd       sg13_hv_nmos  w=1u      l=0.5u
 xmokinv_p ref_ok_b  ref_ok    vstore    vstore    sg13_hv_pmos  w=0.5u    l=0.5u
 xmokinv_n ref_ok_b  ref_ok    gnd       gnd       sg13_hv_nmos  w=0.5u    l=0.5u
 
 * stage 1, nmos pair
-xmin1_tap out1      tap       common1   gnd       sg13_hv_nmos  w=1u      l=1u
-xmin1_ref vstore    vref      common1   gnd       sg13_hv_nmos  w=32u     l=1u
+xmin1_tap out1      tap       common1   gnd       sg13_hv_nmos  w=1u      l=0.5u
+xmin1_ref vstore    vref      common1   gnd       sg13_hv_nmos  w=64u     l=2u    $ long, process offset
 xmload1   out1      out1      vstore    vstore    sg13_hv_pmos  w=0.5u    l=0.5u
 xmtail2   common2   out1      vstore    vstore    sg13_hv_pmos  w=16u     l=0.5u
 
 * stage 2, pmos pair
-xmin2_tap gnd       tap       common2   common2   sg13_hv_pmos  w=32u     l=1u
-xmin2_ref out2      vref      common2   common2   sg13_hv_pmos  w=1u      l=1u
+xmin2_tap gnd       tap       common2   common2   sg13_hv_pmos  w=64u     l=2u    $ long, process offset
+xmin2_ref out2      vref      common2   common2   sg13_hv_pmos  w=1u      l=0.5u
 xmload2   out2      out2      gnd       gnd       sg13_hv_nmos  w=0.5u    l=0.5u
 xmtail3   common3   out2      gnd       gnd       sg13_hv_nmos  w=16u     l=0.5u
 
 * stage 3, nmos pair
-xmin3_tap out3      tap       common3   gnd       sg13_hv_nmos  w=2u      l=0.5u
+xmin3_tap out3      tap       common3   gnd       sg13_hv_nmos  w=1u      l=0.5u
 xmin3_ref vstore    vref      common3   gnd       sg13_hv_nmos  w=64u     l=0.5u
 xmload3   out3      out3      vstore    vstore    sg13_hv_pmos  w=0.5u    l=0.5u
 xmtail4   common4   out3      vstore    vstore    sg13_hv_pmos  w=32u     l=0.5u
 
 * stage 4, pmos pair
 xmin4_tap gnd       tap       common4   common4   sg13_hv_pmos  w=128u    l=0.5u
-xmin4_ref gate      vref      common4   common4   sg13_hv_pmos  w=4u      l=0.5u
+xmin4_ref out4      vref      common4   common4   sg13_hv_pmos  w=4u      l=0.5u
+xmload4   out4      out4      gnd       gnd       sg13_hv_nmos  w=0.5u    l=0.5u
+xmtail5   common5   out4      gnd       gnd       sg13_hv_nmos  w=4u      l=0.5u
+
+* stage 5, nmos pair
+xmin5_tap out5      tap       common5   gnd       sg13_hv_nmos  w=1u      l=0.5u
+xmin5_ref vstore    vref      common5   gnd       sg13_hv_nmos  w=128u    l=2u    $ long, process offset
+xmload5   out5      out5      vstore    vstore    sg13_hv_pmos  w=1u      l=0.5u
+xmdrive   gate      out5      vstore    vstore    sg13_hv_pmos  w=2u      l=0.5u
 
 * shunt
 xmgate    gate      gate      gnd       gnd       sg13_hv_nmos  w=0.4u    l=0.5u
@@ -87,6 +100,9 @@ xcw_o2    out2      gnd       cparasitic  c=2f
 xcw_c3    common3   gnd       cparasitic  c=2f
 xcw_o3    out3      gnd       cparasitic  c=2f
 xcw_c4    common4   gnd       cparasitic  c=2f
+xcw_o4    out4      gnd       cparasitic  c=2f
+xcw_c5    common5   gnd       cparasitic  c=2f
+xcw_o5    out5      gnd       cparasitic  c=2f
 xcw_gate  gate      gnd       cparasitic  c=10f
 .ends clamp_amp
 

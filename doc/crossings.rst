@@ -12,14 +12,12 @@ that the typical, slow and fast sign-off corners do not reach. The runs are
 made by ``make crossings`` outside ``make check``, and this page is generated
 by ``scripts/crossings.py`` from their logs, so it must not be edited by hand.
 Every figure comes from the schematic netlists, at one sample with no
-mismatch. The runs were made from commit 37da0e8 with these files changed from it:
+mismatch. The runs were made from commit 8228d91 with these files changed from it:
 
-- ``benches/crossings.toml``
-- ``benches/efficiency.sp``
-- ``benches/lv_stress.sp``
-- ``benches/sequencer_tran.sp``
-- ``circuits/level_shifter.spice``
-- ``signoff/eucrad.toml``
+- ``benches/clamp_ac.sp``
+- ``benches/clamp_leak.sp``
+- ``benches/clamp_step.sp``
+- ``circuits/clamp.spice``
 - ``signoff/pending``
 
 1 Crossings
@@ -117,23 +115,23 @@ The LDO figures are listed per crossing.
 
 The clamp figures are listed per crossing.
 
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| Bench      | Figure    | ss_cold_low    | ff_hot_low     | ss_passives_bcs | ff_passives_wcs | Row                          |
-+============+===========+================+================+=================+=================+==============================+
-| clamp_leak | leak_na   | 12.02          | 30.51          | 12.01           | 30.51           | clamp_leakage: at most 50 nA |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_leak | knee_v    | 1.974 (missed) | 2.036          | 2.162 (missed)  | 2.036           | clamp_knee: 1.988 to 2.111 V |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_leak | iq_na     | 8.38           | 27.91          | 8.38            | 27.91           | -                            |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_leak | i22_ua    | 1095           | 222.4          | 13.76           | 222.4           | -                            |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_step | vpeak_v   | 2.132          | 2.208 (missed) | 2.132           | 2.208 (missed)  | clamp_peak: at most 2.2 V    |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_step | vstart_v  | 2              | 2              | 2               | 2               | -                            |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
-| clamp_step | vsettle_v | 2.084          | 2.196          | 2.08            | 2.196           | -                            |
-+------------+-----------+----------------+----------------+-----------------+-----------------+------------------------------+
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| Bench      | Figure    | ss_cold_low | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Row                          |
++============+===========+=============+============+=================+=================+==============================+
+| clamp_leak | leak_na   | 5.249       | 25.06      | 5.24            | 25.06           | clamp_leakage: at most 50 nA |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_leak | knee_v    | 1.994       | 2.021      | 1.994           | 2.021           | clamp_knee: 1.988 to 2.111 V |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_leak | iq_na     | 4.024       | 21.11      | 4.022           | 21.11           | -                            |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_leak | i22_ua    | 1398        | 623.3      | 1399            | 623.3           | -                            |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_step | vpeak_v   | 2.139       | 2.163      | 2.138           | 2.164           | clamp_peak: at most 2.2 V    |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_step | vstart_v  | 2           | 2          | 2               | 2               | -                            |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
+| clamp_step | vsettle_v | 2.076       | 2.159      | 2.071           | 2.159           | -                            |
++------------+-----------+-------------+------------+-----------------+-----------------+------------------------------+
 
 2.5 Rectifier
 -------------
@@ -176,13 +174,13 @@ The level shifter figures are listed per crossing.
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
 | Bench         | Figure           | ss_cold_low     | ff_hot_low      | ss_passives_bcs | ff_passives_wcs | Row                                  |
 +===============+==================+=================+=================+=================+=================+======================================+
-| level_shifter | vrel_slow_v      | 0.8372          | 0.6481 (missed) | 0.8372          | 0.6478 (missed) | shifter_hold_slow_ramp: 0.7 to 0.9 V |
+| level_shifter | vrel_slow_v      | 0.8372          | 0.6485 (missed) | 0.8372          | 0.6485 (missed) | shifter_hold_slow_ramp: 0.7 to 0.9 V |
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | vrel_mid_v       | 0.8709          | 0.6794 (missed) | 0.8708          | 0.6795 (missed) | shifter_hold_mid_ramp: 0.7 to 0.9 V  |
+| level_shifter | vrel_mid_v       | 0.871           | 0.6795 (missed) | 0.8709          | 0.6796 (missed) | shifter_hold_mid_ramp: 0.7 to 0.9 V  |
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | vrel_fast_v      | 0.9325 (missed) | 0.7386          | 0.932 (missed)  | 0.739           | shifter_hold_fast_ramp: 0.7 to 0.9 V |
+| level_shifter | vrel_fast_v      | 0.9329 (missed) | 0.7392          | 0.9323 (missed) | 0.7396          | shifter_hold_fast_ramp: 0.7 to 0.9 V |
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | rst_low_margin_v | 0.1372          | -0.05195        | 0.1372          | -0.05221        | -                                    |
+| level_shifter | rst_low_margin_v | 0.1372          | -0.0515         | 0.1372          | -0.05149        | -                                    |
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
 | level_shifter | rst_high_v       | 1.12            | 1.12            | 1.12            | 1.28            | -                                    |
 +---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
@@ -211,29 +209,21 @@ A figure outside its row and a run that gave no figure are both misses.
 The following figures lie outside a row. An open item is a row that the
 open list already carries for the sign-off corners.
 
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| Bench         | Crossing        | Figure      | Value  | Limit            | Row                    | Source      | Open item |
-+===============+=================+=============+========+==================+========================+=============+===========+
-| clamp_leak    | ss_cold_low     | knee_v      | 1.974  | 1.988 to 2.111 V | clamp_knee             | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| clamp_leak    | ss_passives_bcs | knee_v      | 2.162  | 1.988 to 2.111 V | clamp_knee             | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| clamp_step    | ff_hot_low      | vpeak_v     | 2.208  | at most 2.2 V    | clamp_peak             | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| clamp_step    | ff_passives_wcs | vpeak_v     | 2.208  | at most 2.2 V    | clamp_peak             | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ss_cold_low     | vrel_fast_v | 0.9325 | 0.7 to 0.9 V     | shifter_hold_fast_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ff_hot_low      | vrel_slow_v | 0.6481 | 0.7 to 0.9 V     | shifter_hold_slow_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ff_hot_low      | vrel_mid_v  | 0.6794 | 0.7 to 0.9 V     | shifter_hold_mid_ramp  | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ss_passives_bcs | vrel_fast_v | 0.932  | 0.7 to 0.9 V     | shifter_hold_fast_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ff_passives_wcs | vrel_slow_v | 0.6478 | 0.7 to 0.9 V     | shifter_hold_slow_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
-| level_shifter | ff_passives_wcs | vrel_mid_v  | 0.6795 | 0.7 to 0.9 V     | shifter_hold_mid_ramp  | project row | yes       |
-+---------------+-----------------+-------------+--------+------------------+------------------------+-------------+-----------+
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| Bench         | Crossing        | Figure      | Value  | Limit        | Row                    | Source      | Open item |
++===============+=================+=============+========+==============+========================+=============+===========+
+| level_shifter | ss_cold_low     | vrel_fast_v | 0.9329 | 0.7 to 0.9 V | shifter_hold_fast_ramp | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| level_shifter | ff_hot_low      | vrel_slow_v | 0.6485 | 0.7 to 0.9 V | shifter_hold_slow_ramp | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| level_shifter | ff_hot_low      | vrel_mid_v  | 0.6795 | 0.7 to 0.9 V | shifter_hold_mid_ramp  | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| level_shifter | ss_passives_bcs | vrel_fast_v | 0.9323 | 0.7 to 0.9 V | shifter_hold_fast_ramp | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| level_shifter | ff_passives_wcs | vrel_slow_v | 0.6485 | 0.7 to 0.9 V | shifter_hold_slow_ramp | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+| level_shifter | ff_passives_wcs | vrel_mid_v  | 0.6796 | 0.7 to 0.9 V | shifter_hold_mid_ramp  | project row | yes       |
++---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
 
 3.2 Runs that failed
 --------------------

@@ -72,7 +72,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. In the power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.28 us later (``decision_us``).
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. In the power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.27 us later (``decision_us``).
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail
@@ -89,7 +89,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - The shunt is driven when a tap of the stack passes ``vref``, which
        puts the knee at 2.05 V plus or minus 3%.
      - ``clamp_leak``, ``clamp_step``; the 0 dBm sweep belongs to the corners
-       work: ``clamp_leak`` at every corner draws 15.8, 12.0 and 30.5 nA at 1.85 V (tt, slow, fast), within 50 nA. ``lv_stress`` (own row ``lv_stress_vstore``) holds the macro at 0 dBm with no rail load: ``vstore`` peaks at 2.145, 2.099 and 2.178 V (tt, slow, fast), below 2.2 V. The 0 dBm point of ``make sweep`` is not built.
+       work: ``clamp_leak`` at every corner draws 8.9, 5.2 and 25.1 nA at 1.85 V (tt, slow, fast), within 50 nA, and the knee lies at 2.014, 1.994 and 2.022 V after the five-pair change (doc/failures.rst, note 23). ``lv_stress`` (own row ``lv_stress_vstore``) holds the macro at 0 dBm with no rail load: ``vstore`` peaks at 2.145, 2.099 and 2.178 V (tt, slow, fast), below 2.2 V. The 0 dBm point of ``make sweep`` is not built.
    * - R9
      - major
      - Six flip-flops clocked at 2 MHz draw about 0.36 uA through the LDO,
@@ -133,7 +133,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - The 2.2 nF store is the one dominant pole, with a low-gain comparator
        stage mirrored into the shunt.
      - ``clamp_ac`` (own row ``clamp_phase_margin``) and ``clamp_step`` (own
-       row ``clamp_peak``): run at every corner. The least phase margin is 64.4 degrees (slow). The step peaks at 2.179, 2.132 and 2.207 V (tt, slow, fast), so the fast corner misses 2.2 V (listed).
+       row ``clamp_peak``): run at every corner. The least phase margin is 60.7 degrees (fast) from 1 uA to 0.2 mA. The step peaks at 2.158, 2.139 and 2.162 V (tt, slow, fast), below 2.2 V. Met.
    * - R15
      - major
      - A start-up ramp that ends at the slow corner's 1.4 V supply cannot

@@ -253,7 +253,27 @@ also keeps their wiring identical. For LVS the rhigh PCell's ``l`` is per
 stripe, so the stripe is (L - 1.18)/2 for two stripes and (L - 8.26)/8 for
 eight, rounded to the 10 nm grid.
 
-23. Five-pair clamp took the slow power-up to 0 V
+23. Clamp knee spread and peak at fast
+--------------------------------------
+
+The knee moved 45 mV from ss to ff at 27 C, mostly because ``vref`` moves
+14 mV there, and the fast step peak reached 2.207 V. In a first attempt the
+first two pairs paired a short device with a long one, so that the side that
+raises the output gains at ff. The knee spread fell from 62 to 23 mV, but the
+knees dropped to 1.939, 1.959 and 1.962 V (clamp_leak deck in a scratch run,
+schematic). In a second attempt a fifth pair was added. It steepened 1 uA to
+0.2 mA to 118 and 130 mV at tt and fast (from 147 and 160). At slow, the
+simulator's default gmin of about 1 pS per gate loaded the 13 pA divider,
+which put the tap at 0.36 of ``vstore`` and the knee at 2.14 V. The clamp
+benches now set gmin to 1e-15. In the third attempt the fifth pair also got a
+long ``vref`` device, and offsets and tails were adjusted to raise the knee.
+The knee is 1.994, 2.014 and 2.022 V and the step peak 2.139, 2.158 and
+2.162 V (slow, tt, fast, clamp_leak and clamp_step, schematic), so both rows
+are met, with 5.5 mV of knee margin at slow. With gmin at 1e-15 the slow DC
+sweep falls back to a transient operating point at every step and takes
+11 minutes.
+
+24. Five-pair clamp took the slow power-up to 0 V
 -------------------------------------------------
 
 A five-pair clamp (commit b24dcac) met its knee and step peak at every corner
@@ -266,6 +286,11 @@ stepping. ngspice fell back to a transient operating point, which does not
 hold the ``.ic`` on ``vstore``, so the power-up started at 0 V, ``det`` never
 rose, and startup_ldo, startup_pgood and release_cycles at slow gave no value
 (SIGNOFF FAIL). The change was taken back, and the clamp rows stay open with
-the four-pair figures. The five-pair clamp can return once the power-up holds
-``vstore`` at its start through the operating point by a bench element
-rather than by ``.ic`` alone, and the slow system run has been repeated.
+the four-pair figures. The power-up deck now holds ``vstore`` at its start with a switch that
+opens after 10 ps, but the transient operating point then left the reference
+in its start-up kick, with ``vref`` at 0.976 V against 0.845 V settled, and
+``det`` still never rose. The power-up part of the deck now sets a 1 Tohm
+shunt on every node (ngspice's rshunt), with which gmin stepping converges at
+slow. It moves ``vref`` by 0.3 mV at tt. With the five-pair clamp back, the
+power-up reaches 1.216, 1.194 and 1.220 V with 8 clock edges at tt, slow and
+fast (system, schematic).

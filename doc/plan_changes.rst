@@ -58,11 +58,13 @@ vref ib_clamp ref_ok gnd``. The core gains the ``ref_ok`` port.
 The plan asks for a low-gain comparator, for example one pair mirrored into
 the shunt, so that the storage capacitor is the loop's one dominant pole. A
 single tail-limited pair cannot span 1 uA to 0.2 mA of shunt current within
-the 150 mV between the knee and 2.2 V. The built clamp cascades four
-differential pairs (NMOS, PMOS, NMOS, PMOS), each offset 1:32 against the
+the 150 mV between the knee and 2.2 V. The built clamp cascades five
+differential pairs (NMOS, PMOS, NMOS, PMOS, NMOS), each offset against the
 tap and each tail the mirrored output of the pair before, so their
 exponential gains multiply and every internal node's current grows with the
-shunt current. The internal poles then track the loop's crossover, which
+shunt current. Pairs 1, 2 and 5 pair a short device with a long one, so that
+the short device's larger process shift cancels most of the shift of
+``vref`` at the knee. The internal poles then track the loop's crossover, which
 stays below them, and the storage capacitor remains the dominant pole. The
 divider is seven identical hv PMOS diodes tapped at 3/7, with a capacitor
 divider in the same ratio beside it, because the stack carries well under

@@ -79,8 +79,8 @@ project's own review cases with its limit.
 | Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.1 | 33.6 | 32.4 |
 | Match share (%)             | `efficiency`      |                  | 76.2          | 72.9          | 77.8          |
 | Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.5          | 20.3          | 17.9          |
-| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.215         | 1.194         | 1.220         |
-| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.215         | 1.194         | 1.220         |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.216         | 1.194         | 1.220         |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.216         | 1.194         | 1.220         |
 | Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
 | Falling threshold (V)       | `detector`        | at least 1.40    | 1.546 to 1.659 | 1.513 to 1.639 | 1.539 to 1.649 |
 | Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.143 to 0.173 | 0.138 to 0.168 | 0.170 to 0.198 |
@@ -92,10 +92,10 @@ project's own review cases with its limit.
 | Reference at 2.2 V (V)      | `refstart`        | at least 0.3     | 0.860         | 0.847         | 0.865         |
 | `vldo` at `vstore` = 1.40 V (V) | `rail`        | 1.12 to 1.28     | 1.213         | 1.192         | 1.221         |
 | Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.06          |               |               |
-| Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 15.8          | 12.0          | 30.5          |
-| Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.974         | 2.036         |
-| Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.179         | 2.132         | 2.207         |
-| Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 67.4          | 64.4          | 70.2          |
+| Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 8.9           | 5.2           | 25.1          |
+| Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.994         | 2.022         |
+| Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.158         | 2.139         | 2.162         |
+| Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 63.3          | 63.5          | 60.7          |
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
 | Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | 17.6          | 12.7          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
@@ -108,24 +108,23 @@ The typical power-up run (`make sim`, schematic, tt) passes the rising
 threshold, decides and releases at the times below.
 
 The power-up figures come from `signoff sim signoff/eucrad.toml system
---corner C` on the schematic of the circuits in commit 99d6346, one run a
-corner. Times count from the start, 20 mV below the threshold that the same
+--corner C` on the schematic with the five-pair clamp, one run a corner. Times count from the start, 20 mV below the threshold that the same
 deck measures on an idle 1 V/ms ramp.
 
 | Step                                  | tt      | slow    | fast    |
 |---------------------------------------|---------|---------|---------|
-| Measured rising threshold (V)         | 1.763   | 1.744   | 1.781   |
-| `vstore` passes the threshold (us)    | 2.31    | never   | 2.75    |
-| `det` high (us)                       | 3.60    | 1.53    | 3.81    |
-| `rst_n` released, 0.6 V (us)          | 3.83    | 2.22    | 3.97    |
-| `vldo` past 0.9 V (us)                | 3.87    | 2.30    | 4.00    |
-| `pgood` high (us)                     | 7.75    | 5.75    | 7.75    |
-| `vldo` at 10 us (V)                   | 1.215   | 1.194   | 1.220   |
+| Measured rising threshold (V)         | 1.765   | 1.746   | 1.783   |
+| `vstore` passes the threshold (us)    | 2.31    | never   | 2.76    |
+| `det` high (us)                       | 3.59    | 1.83    | 3.89    |
+| `rst_n` released, 0.6 V (us)          | 3.81    | 2.48    | 4.04    |
+| `vldo` past 0.9 V (us)                | 3.84    | 2.56    | 4.06    |
+| `pgood` high (us)                     | 7.75    | 6.25    | 7.75    |
+| `vldo` at 10 us (V)                   | 1.216   | 1.194   | 1.220   |
 | Clock edges from release to `pgood`   | 8       | 8       | 8       |
 
-At slow the detector rose with `vstore` at 1.737 V, below the threshold
+At slow the detector rose with `vstore` at 1.741 V, below the threshold
 measured on the idle ramp, because the RF ripple on `vstore` reaches the
-divider. The decision took 1.28 us at tt and 1.06 us at fast. While the rail
+divider. The decision took 1.27 us at tt and 1.13 us at fast. While the rail
 passes about 0.4 V, `pgood` shows a 0.27 V spike before the flip-flops' reset
 takes hold (doc/system_tt.png). The power-up part of the run uses a relative
 tolerance of 1e-3 to fit CI (doc/design_review.rst, section 2).
@@ -163,8 +162,9 @@ static and partial, not synchronous (doc/plan_changes.rst, section 1).
 
 The project needs the sign-off command `signoff`, ngspice, Yosys with
 read_slang, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk). `make sim` also needs Python's matplotlib
-(`pip install matplotlib`).
+(default /opt/pdk). `make sim` draws its plot with matplotlib, which it
+installs from PyPI into a virtual environment under build/venv on its first
+run, so that run needs network access.
 
 The typical power-up run prints its timeline and the table of results, and
 writes build/system_tt.png:
