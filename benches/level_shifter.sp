@@ -3,8 +3,7 @@ level shifter release on a rising rail
 * level_shifter.sp    Reset release level at three rail slopes
 * ------------------------------------------------------------------------------
 
-* supply, detector outputs and bias
-* The reference's ib_ls output is stood in for by a 20 nA source from vstore.
+* supply and detector outputs
 vstore   vstore  0       {vdd}
 vdet     det_s   0       {vdd}
 rdet     det_s   det     10k
@@ -19,12 +18,28 @@ rrail2   rail2_s rail2   1k
 vrail3   rail3_s 0       pwl(0 0 {vrail/3e6} {vrail})
 rrail3   rail3_s rail3   1k
 
+* bias, one reference per ramp
+* The release follows the reference current over corner and mismatch, so each
+* device takes ib_ls from a reference of its own. Its other bias outputs are
+* loaded as their blocks load them. The references start from the operating
+* point, which gave the same ib_ls as a 300 us power-up at each corner.
+xref1    vstore vref1 ibdet1 ibclamp1 ibldo1 ib1_m ok1 0  reference
+xref2    vstore vref2 ibdet2 ibclamp2 ibldo2 ib2 ok2 0    reference
+xref3    vstore vref3 ibdet3 ibclamp3 ibldo3 ib3 ok3 0    reference
+vib1     ib1_m   ib1     0
+xmload_det1   ibdet1   ibdet1   0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_det2   ibdet2   ibdet2   0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_det3   ibdet3   ibdet3   0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_clamp1 ibclamp1 ibclamp1 0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_clamp2 ibclamp2 ibclamp2 0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_clamp3 ibclamp3 ibclamp3 0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_ldo1   ibldo1   ibldo1   0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_ldo2   ibldo2   ibldo2   0  0  sg13_hv_nmos  w=1u  l=4u
+xmload_ldo3   ibldo3   ibldo3   0  0  sg13_hv_nmos  w=1u  l=4u
+
 * devices under test, one per ramp
-ibias1   vstore  ib1     20n
 xls1     det det_b ib1 rail1 rst1 0  level_shifter
-ibias2   vstore  ib2     20n
 xls2     det det_b ib2 rail2 rst2 0  level_shifter
-ibias3   vstore  ib3     20n
 xls3     det det_b ib3 rail3 rst3 0  level_shifter
 
 * sequencer reset inputs
@@ -37,7 +52,7 @@ xcrst3   rst3    0  cparasitic  c=15f
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(rail1) v(rail2) v(rail3) v(rst1) v(rst2) v(rst3)
+save v(rail1) v(rail2) v(rail3) v(rst1) v(rst2) v(rst3) i(vib1)
 tran 5n 50u 0 20n
 
 * rail level where rst_n first passes 0.1 V
@@ -56,10 +71,13 @@ if vrel_fast_v < lowest
 end
 let rst_low_margin_v = lowest - 0.7
 meas tran rst_high_v find v(rst1) at=50u
+meas tran ib_start find i(vib1) at=0
+let ib_ls_na = ib_start*1e9
 echo "vrel_slow_v = $&vrel_slow_v"
 echo "vrel_mid_v = $&vrel_mid_v"
 echo "vrel_fast_v = $&vrel_fast_v"
 echo "rst_low_margin_v = $&rst_low_margin_v"
 echo "rst_high_v = $&rst_high_v"
+echo "ib_ls_na = $&ib_ls_na"
 .endc
 .end
