@@ -38,8 +38,9 @@ rload    vldo 0  120k
 cload    vldo 0  50p
 vclk     clk 0  0
 
-
+* device under test and the RF pad, which lies outside the drawn core
 xdut     rf vstore vldo clk pgood gnd  eucrad
+xcpad    rf gnd  cparasitic  c=60f
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 

@@ -3,6 +3,9 @@ Detector decision time on a 6 V/ms storage-node ramp
 * decision.sp    Detector decision time at the system ramp rate
 * ------------------------------------------------------------------------------
 
+.include $ROOT/benches/fixture.sp
+.include $ROOT/circuits/core.spice
+
 * ==============================================================================
 * Stimulus
 * ==============================================================================
@@ -28,7 +31,11 @@ xmls     ib_ls    ib_ls    0 0  sg13_hv_nmos  w=1u  l=4u
 xcw_vref vref     0  cparasitic  c=20f
 
 * device under test, vsense on the storage node as in the macro
-xdet     vstore vstore vref ib_det ref_ok det det_b 0  detector
+* The drawn core holds the rectifier too. Its RF input sits idle behind the
+* match, with the load of the pad, which lies outside the core.
+xsource  rf      0       rf_source  enable=0
+xcpad    rf      0       cparasitic  c=60f
+xcore    rf vstore vstore vref ib_det ref_ok det det_b 0  core
 
 * next stages
 xmen_n   0       det     0       0       sg13_hv_nmos  w=31.5u  l=0.5u

@@ -3,6 +3,9 @@ Detector rising and falling thresholds of the storage node
 * detector.sp    Detector thresholds on a 1 V/ms ramp
 * ------------------------------------------------------------------------------
 
+.include $ROOT/benches/fixture.sp
+.include $ROOT/circuits/core.spice
+
 * storage node
 * The ramp starts at 1.45 V, where the reference is settled and the detector
 * has a single state, rises to 1.95 V and falls to 1.30 V.
@@ -21,7 +24,11 @@ xmls     ib_ls    ib_ls    0 0  sg13_hv_nmos  w=1u  l=4u
 xcw_vref vref     0  cparasitic  c=20f
 
 * device under test, vsense on the storage node as in the macro
-xdet     vstore vstore vref ib_det ref_ok det det_b 0  detector
+* The drawn core holds the rectifier too. Its RF input sits idle behind the
+* match, with the load of the pad, which lies outside the core.
+xsource  rf      0       rf_source  enable=0
+xcpad    rf      0       cparasitic  c=60f
+xcore    rf vstore vstore vref ib_det ref_ok det det_b 0  core
 
 * next stages
 * Gates of the LDO enable (tail, boost, Rz switch and logic) and of the level
@@ -32,7 +39,7 @@ xmrst    0       det_b   0       0       sg13_hv_nmos  w=2u     l=0.5u
 xcw_det  det     0  cparasitic  c=15f
 xcw_detb det_b   0  cparasitic  c=15f
 
-.ic v(xdet.drain_tap)=1.45 v(det)=0 v(det_b)=1.45
+.ic v(xcore.xdetector.drain_tap)=1.45 v(det)=0 v(det_b)=1.45
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control

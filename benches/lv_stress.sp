@@ -30,7 +30,8 @@ vclamp      vstore vshunt  0                                $ clamp current
 xldo        vstore det vref ib_ldo vldo 0                    ldo
 xmload_ls   ib_ls ib_ls 0 0  sg13_hv_nmos  w=1u  l=4u  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level shifter bias input
 
-* wire loads as in the macro
+* RF pad, outside the drawn core, and wire loads as in the macro
+xcpad       rf      0  cparasitic  c=60f
 xwvref      vref    0  cparasitic  c=20f
 xwrefok     ref_ok  0  cparasitic  c=15f
 xwdet       det     0  cparasitic  c=15f

@@ -3,6 +3,9 @@ Detector transitions on a falling storage node with ripple
 * ripple.sp    Detector on a 1 V/ms fall with 1 MHz ripple
 * ------------------------------------------------------------------------------
 
+.include $ROOT/benches/fixture.sp
+.include $ROOT/circuits/core.spice
+
 * storage node, 1.95 to 1.35 V at 1 V/ms with 20 mV of 1 MHz ripple
 * The off-chip 2.2 nF is in place. Without it, charging the gates on det
 * dips the node by tens of mV at the moment det is measured.
@@ -20,7 +23,11 @@ xmls     ib_ls    ib_ls    0 0  sg13_hv_nmos  w=1u  l=4u
 xcw_vref vref     0  cparasitic  c=20f
 
 * device under test, vsense on the storage node as in the macro
-xdet     vstore vstore vref ib_det ref_ok det det_b 0  detector
+* The drawn core holds the rectifier too. Its RF input sits idle behind the
+* match, with the load of the pad, which lies outside the core.
+xsource  rf      0       rf_source  enable=0
+xcpad    rf      0       cparasitic  c=60f
+xcore    rf vstore vstore vref ib_det ref_ok det det_b 0  core
 
 * next stages
 xmen_n   0       det     0       0       sg13_hv_nmos  w=31.5u  l=0.5u
@@ -30,7 +37,7 @@ xcw_det  det     0  cparasitic  c=15f
 xcw_detb det_b   0  cparasitic  c=15f
 
 * detector above its threshold at 1.95 V
-.ic v(xdet.drain_ref)=1.95 v(det)=1.95 v(det_b)=0
+.ic v(xcore.xdetector.drain_ref)=1.95 v(det)=1.95 v(det_b)=0
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control

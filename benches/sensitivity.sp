@@ -21,16 +21,21 @@ vin      src rf  0
 * voltage.
 cstore   vstore 0  2.2n
 vhold    vstore 0  {vtrial}
-.ic v(xdut.xcore.xrectifier.v1)={vtrial/3} v(xdut.xcore.xrectifier.v2)={2*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn1)={0.6*vtrial/3} v(xdut.xcore.xrectifier.gp1)={0.4*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn2)={1.6*vtrial/3} v(xdut.xcore.xrectifier.gp2)={1.4*vtrial/3}
-.ic v(xdut.xcore.xrectifier.gn3)={2.6*vtrial/3} v(xdut.xcore.xrectifier.gp3)={2.4*vtrial/3}
+* The core is simulated from its flat extraction, in which the rectifier's
+* nets are named xrectifier_v1 and so on. signoff maps schematic names only
+* below a core placed at the top of the deck, not inside eucrad, so these
+* lines name the extracted nets and the deck does not run with --schematic.
+.ic v(xdut.xcore.xrectifier_v1)={vtrial/3} v(xdut.xcore.xrectifier_v2)={2*vtrial/3}
+.ic v(xdut.xcore.xrectifier_gn1)={0.6*vtrial/3} v(xdut.xcore.xrectifier_gp1)={0.4*vtrial/3}
+.ic v(xdut.xcore.xrectifier_gn2)={1.6*vtrial/3} v(xdut.xcore.xrectifier_gp2)={1.4*vtrial/3}
+.ic v(xdut.xcore.xrectifier_gn3)={2.6*vtrial/3} v(xdut.xcore.xrectifier_gp3)={2.4*vtrial/3}
 
 * clock low, no rail load
 vclk     clk 0  0
 
-* device under test
+* device under test and the RF pad, which lies outside the drawn core
 xdut     rf vstore vldo clk pgood gnd  eucrad
+xcpad    rf gnd  cparasitic  c=60f
 
 * detector from power-up
 * Every trial starts with the detector low. It rises within the trial only if

@@ -37,8 +37,9 @@ cload    vldo 0  50p
 vclk     clk_src 0  pulse(0 {clk_amp} 250n 5n 5n 245n 500n)
 rclk     clk_src clk  1k
 
-
+* device under test and the RF pad, which lies outside the drawn core
 xdut     rf vstore vldo clk pgood gnd  eucrad
+xcpad    rf gnd  cparasitic  c=60f
 
 * detector state below the threshold
 .ic v(vstore)={vstart} v(xdut.det)=0 v(xdut.det_b)={vstart} v(vldo)=0 v(xdut.rst_n)=0

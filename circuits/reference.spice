@@ -91,10 +91,15 @@ xmp_ldo5   ib_ldo   pg  vstore vstore sg13_hv_pmos w=1u l=20u
 xmp_ls1    ib_ls    pg  vstore vstore sg13_hv_pmos w=1u l=20u
 xmp_ls2    ib_ls    pg  vstore vstore sg13_hv_pmos w=1u l=20u
 
-* ib_det, 30 nA
+* ib_det, 60 nA
+* The extracted detector carries 25 to 41 fF on its comparator nodes, so it
+* takes twice the schematic's bias to decide within the power-up's budget.
 xmp_det1   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
 xmp_det2   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
 xmp_det3   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
+xmp_det4   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
+xmp_det5   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
+xmp_det6   ib_det   pg  vstore vstore sg13_hv_pmos w=1u l=20u
 
 * ib_clamp, 30 nA
 xmp_clamp1 ib_clamp pg  vstore vstore sg13_hv_pmos w=1u l=20u

@@ -35,7 +35,7 @@ def main():
         axis.plot(time_us, [row[column] for row in rows], label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("EUCRAD power-up at -10 dBm, typical (schematic)")
+    axis.set_title("EUCRAD power-up at -10 dBm, typical (extracted core)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()
