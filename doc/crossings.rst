@@ -12,12 +12,20 @@ that the typical, slow and fast sign-off corners do not reach. The runs are
 made by ``make crossings`` outside ``make check``, and this page is generated
 by ``scripts/crossings.py`` from their logs, so it must not be edited by hand.
 Every figure comes from the schematic netlists, at one sample with no
-mismatch. The runs were made from commit 8228d91 with these files changed from it:
+mismatch. The runs were made from commit 00dcfeb with these files changed from it:
 
-- ``benches/clamp_ac.sp``
-- ``benches/clamp_leak.sp``
-- ``benches/clamp_step.sp``
-- ``circuits/clamp.spice``
+- ``benches/coldstart.sp``
+- ``benches/decision.sp``
+- ``benches/detector.sp``
+- ``benches/efficiency.sp``
+- ``benches/level_shifter.sp``
+- ``benches/lv_stress.sp``
+- ``benches/quiescent.sp``
+- ``benches/ripple.sp``
+- ``benches/sensitivity.sp``
+- ``benches/system.sp``
+- ``circuits/level_shifter.spice``
+- ``signoff/eucrad.toml``
 - ``signoff/pending``
 
 1 Crossings
@@ -171,19 +179,21 @@ The rectifier figures are listed per crossing.
 
 The level shifter figures are listed per crossing.
 
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| Bench         | Figure           | ss_cold_low     | ff_hot_low      | ss_passives_bcs | ff_passives_wcs | Row                                  |
-+===============+==================+=================+=================+=================+=================+======================================+
-| level_shifter | vrel_slow_v      | 0.8372          | 0.6485 (missed) | 0.8372          | 0.6485 (missed) | shifter_hold_slow_ramp: 0.7 to 0.9 V |
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | vrel_mid_v       | 0.871           | 0.6795 (missed) | 0.8709          | 0.6796 (missed) | shifter_hold_mid_ramp: 0.7 to 0.9 V  |
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | vrel_fast_v      | 0.9329 (missed) | 0.7392          | 0.9323 (missed) | 0.7396          | shifter_hold_fast_ramp: 0.7 to 0.9 V |
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | rst_low_margin_v | 0.1372          | -0.0515         | 0.1372          | -0.05149        | -                                    |
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
-| level_shifter | rst_high_v       | 1.12            | 1.12            | 1.12            | 1.28            | -                                    |
-+---------------+------------------+-----------------+-----------------+-----------------+-----------------+--------------------------------------+
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| Bench         | Figure           | ss_cold_low | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Row                                  |
++===============+==================+=============+============+=================+=================+======================================+
+| level_shifter | vrel_slow_v      | 0.7736      | 0.7688     | 0.7735          | 0.7712          | shifter_hold_slow_ramp: 0.7 to 0.9 V |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| level_shifter | vrel_mid_v       | 0.7881      | 0.7805     | 0.7878          | 0.7766          | shifter_hold_mid_ramp: 0.7 to 0.9 V  |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| level_shifter | vrel_fast_v      | 0.8388      | 0.8099     | 0.8376          | 0.8118          | shifter_hold_fast_ramp: 0.7 to 0.9 V |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| level_shifter | rst_low_margin_v | 0.07359     | 0.06878    | 0.07349         | 0.07121         | -                                    |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| level_shifter | rst_high_v       | 1.12        | 1.12       | 1.12            | 1.28            | -                                    |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
+| level_shifter | ib_ls_na         | 10.51       | 27.2       | 10.51           | 27.53           | -                                    |
++---------------+------------------+-------------+------------+-----------------+-----------------+--------------------------------------+
 
 2.7 Sequencer
 -------------
@@ -206,24 +216,7 @@ A figure outside its row and a run that gave no figure are both misses.
 3.1 Figures outside a row
 -------------------------
 
-The following figures lie outside a row. An open item is a row that the
-open list already carries for the sign-off corners.
-
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| Bench         | Crossing        | Figure      | Value  | Limit        | Row                    | Source      | Open item |
-+===============+=================+=============+========+==============+========================+=============+===========+
-| level_shifter | ss_cold_low     | vrel_fast_v | 0.9329 | 0.7 to 0.9 V | shifter_hold_fast_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| level_shifter | ff_hot_low      | vrel_slow_v | 0.6485 | 0.7 to 0.9 V | shifter_hold_slow_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| level_shifter | ff_hot_low      | vrel_mid_v  | 0.6795 | 0.7 to 0.9 V | shifter_hold_mid_ramp  | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| level_shifter | ss_passives_bcs | vrel_fast_v | 0.9323 | 0.7 to 0.9 V | shifter_hold_fast_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| level_shifter | ff_passives_wcs | vrel_slow_v | 0.6485 | 0.7 to 0.9 V | shifter_hold_slow_ramp | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
-| level_shifter | ff_passives_wcs | vrel_mid_v  | 0.6796 | 0.7 to 0.9 V | shifter_hold_mid_ramp  | project row | yes       |
-+---------------+-----------------+-------------+--------+--------------+------------------------+-------------+-----------+
+Every judged figure meets its row at every crossing.
 
 3.2 Runs that failed
 --------------------

@@ -50,14 +50,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - At least 14.5 uA into ``vstore`` at 1.83 V at slow and fast, with the
        charge step budgeted at 3.2 us.
      - ``efficiency`` prints ``i_rise_ua`` (own row ``charge_current``):
-       run at every corner, 21.5 uA (tt), 20.3 uA (slow), 17.9 uA (fast). Met.
+       run at every corner, 21.5 uA (tt), 20.3 uA (slow), 17.9 uA (fast) on the schematic, and 20.2, 18.6 and 16.9 uA with the extracted core. Met.
    * - R4
      - major
      - An L match with a Q-30 coil into 1.5 kohm and 0.4 pF delivers only
        0.76, and a corner shift of the input capacitance detunes it further.
      - Rectifier input at most 1.1 kohm in parallel with 0.25 pF, one set of
        match values tuned at tt for every corner.
-     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: run at every corner. ``match_pct`` is 76.2, 72.9 and 77.8% and ``rectifier_pct`` 48.7, 46.0 and 41.6% (tt, slow, fast). The input at tt is 1.99 kohm in parallel with 0.18 pF, so the 1.1 kohm of the fix is not met, and the plus or minus 15% input sweep belongs to ``make sweep``, which is not built.
+     - ``efficiency`` prints ``match_pct`` and ``rectifier_pct``: run at every corner. ``match_pct`` is 76.2, 72.9 and 77.8% and ``rectifier_pct`` 48.7, 46.0 and 41.6% (tt, slow, fast). The input at tt is 1.99 kohm in parallel with 0.18 pF, so the 1.1 kohm of the fix is not met. With the extracted core, ``match_pct`` is 72.2, 67.5 and 75.1% and ``rectifier_pct`` 48.1, 44.0 and 41.5%, and the efficiency 34.7, 29.7 and 31.1%, so the 25% floor holds and the 35% stretch at tt is missed by 0.3 points. ``make sweep`` moves the pad load by 15% either way at tt: 36.7% at 33 fF and 31.3% at 87 fF (doc/sweep.rst, extracted core).
    * - R5
      - major
      - The threshold budget left out the reference's own mismatch, which
@@ -65,14 +65,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - Random part summed at 2.5 sigma within plus or minus 40 mV, with a
        sigma of ``vref`` of at most 5 mV.
      - ``detector`` with 20 samples at three corners prints ``vref_v``:
-       run at three corners with 20 samples. The thresholds hold their rows, but the sigma of ``vref`` is 9 to 12 mV against the 5 mV of the fix. Open for the corners work.
+       run at three corners with 20 samples. The thresholds hold their rows, but the sigma of ``vref`` is 9 to 12 mV against the 5 mV of the fix. With the extracted core the rising threshold spans 1.682 to 1.842 V over the three corners and 20 samples, 8 mV inside the row at fast. Open for the reference's mismatch.
    * - R6
      - major
      - A comparator kept linear by a switched divider needs about 3.6 us to
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. In the power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.27 us later (``decision_us``).
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. With the extracted core the decision slowed to 5.30 and 4.45 us at tt and 4.03 and 2.80 us at fast, because the comparator's nodes carry 25 to 41 fF of wiring against 1 to 3 fF estimated (doc/failures.rst, note 25). With ``ib_det`` doubled to 60 nA it takes 2.83 and 1.99 us at fast, and at tt and slow ``det`` glitches at a trip of the slow ramp, so the deck gives no value. In the extracted power-up run ``det`` rises 2.55 us after the crossing at tt and 2.11 us at fast, and ``pgood`` is high at 9.25 us. In the schematic power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.27 us later (``decision_us``).
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail
@@ -80,7 +80,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - An always-on pull-down of about 20 nA, and release only between 0.7
        and 0.9 V of rail.
      - ``level_shifter`` (own rows ``shifter_hold_*``) and ``system``'s
-       ``release_cycles``: ``level_shifter`` run at tt, slow and fast with 20 samples each. Two inverters now square the latch node, and a 1 uA hold-down that they cut at release gives a fast snap (doc/failures.rst, note 19). ``rst_n`` stays below 0.1 V until at least 0.634 V of rail at every ramp, corner and sample. The release lies in 0.7 to 0.9 V at tt on all three ramps, but falls to 0.634 to 0.697 V at fast on the slower ramps and rises to 0.922 to 0.947 V at slow on the 3 V/us ramp, so those rows are listed. ``system`` counts 8 edges from release to ``pgood`` at tt, slow and fast, and ``sequencer_tran`` (own row ``sequencer_cycles``) counts 8 on the kit-cell netlist alone at every corner. The edge count is met, and the release window is open.
+       ``release_cycles``: ``level_shifter`` run at tt, slow and fast with 20 samples each, each device biased from a reference of its own. Two pull-ups in parallel, an lv PMOS in strong inversion and an hv PMOS in weak inversion, trip against a sink that scales with ``ib_ls``, so the reference current's corner shift cancels the threshold shift (doc/failures.rst, note 19). The release lies in 0.742 to 0.867 V on every ramp, corner and sample, and ``rst_n`` stays below 0.1 V until at least 0.742 V of rail. ``system`` counts 8 edges from release to ``pgood`` at tt, slow and fast, and ``sequencer_tran`` (own row ``sequencer_cycles``) counts 8 on the kit-cell netlist alone at every corner. Both the edge count and the release window are met.
    * - R8
      - major
      - A plain diode stack cannot both leak at most 50 nA at 1.85 V and
@@ -88,8 +88,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        overstressed.
      - The shunt is driven when a tap of the stack passes ``vref``, which
        puts the knee at 2.05 V plus or minus 3%.
-     - ``clamp_leak``, ``clamp_step``; the 0 dBm sweep belongs to the corners
-       work: ``clamp_leak`` at every corner draws 8.9, 5.2 and 25.1 nA at 1.85 V (tt, slow, fast), within 50 nA, and the knee lies at 2.014, 1.994 and 2.022 V after the five-pair change (doc/failures.rst, note 23). ``lv_stress`` (own row ``lv_stress_vstore``) holds the macro at 0 dBm with no rail load: ``vstore`` peaks at 2.145, 2.099 and 2.178 V (tt, slow, fast), below 2.2 V. The 0 dBm point of ``make sweep`` is not built.
+     - ``clamp_leak``, ``clamp_step`` and ``make sweep``: ``clamp_leak`` at every corner draws 8.9, 5.2 and 25.1 nA at 1.85 V (tt, slow, fast), within 50 nA, and the knee lies at 2.014, 1.994 and 2.022 V after the five-pair change (doc/failures.rst, note 23). ``lv_stress`` (own row ``lv_stress_vstore``) holds the macro at 0 dBm with no rail load: ``vstore`` peaks at 2.145, 2.099 and 2.178 V (tt, slow, fast), below 2.2 V. ``make sweep`` (doc/sweep.rst, extracted core) holds 0 dBm at 2.102 V at slow and 2.143 V at fast, with at most 1.126 V across an lv device.
    * - R9
      - major
      - Six flip-flops clocked at 2 MHz draw about 0.36 uA through the LDO,

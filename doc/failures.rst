@@ -211,6 +211,24 @@ threshold, so slow gives 0.837, 0.871 and 0.933 V and fast 0.648, 0.679 and
 ramp is the latch current's rise above its hold-down, which grows no faster
 with larger devices, because their capacitance grows with them.
 
+A third attempt fed each bench device from a reference of its own in place
+of the ideal 20 nA source, so the release follows the reference current,
+which is 10.5, 17.9 and 27.5 nA at slow, tt and fast. A resistor in the
+pull-up's source, as first planned, would have cut its transconductance
+about sixfold and widened the ramp lag, so it was not built. The pull-up is
+now two devices in parallel against a sink that scales with ``ib_ls``. An lv
+PMOS in strong inversion over-corrects the current's corner shift and an hv
+PMOS in weak inversion under-corrects it, so together they release at 0.784,
+0.774 and 0.771 V at tt, slow and fast on the 0.03 V/us ramp. The mirror
+diode and the always-on hold-down became stacks of twenty 1/1 um units, so
+the sink is nine such units and the latch node fell from about 145 fF to
+about 25 fF. Most of the remaining lag came from the sinks kicking the
+shared ``ib_ls`` line, which only 20 nA restores. An accumulation-mode hv
+PMOS of about 0.64 pF now holds that line, because a MIM capacitor there
+stopped one mismatch run with "timestep too small". Over 20 samples the
+release lies in 0.742 to 0.867 V on every ramp at tt, slow and fast
+(level_shifter bench, schematic), so the three shifter_hold rows are met.
+
 20. Switching nodes loaded by the first core layout
 ---------------------------------------------------
 
@@ -294,3 +312,56 @@ shunt on every node (ngspice's rshunt), with which gmin stepping converges at
 slow. It moves ``vref`` by 0.3 mV at tt. With the five-pair clamp back, the
 power-up reaches 1.216, 1.194 and 1.220 V with 8 clock edges at tt, slow and
 fast (system, schematic).
+
+25. Detector slowed and glitching on the extracted core
+-------------------------------------------------------
+
+On the extracted core the detector decides in 5.30 us rising and 4.45 us
+falling at tt, and 4.03 and 2.80 us at fast, against 2.07, 1.89, 1.56 and
+1.15 us on the schematic (decision bench). At slow, ``det`` glitches for
+about 0.7 us at both trips of the 0.1 V/ms ramp, so the deck takes the
+glitch for the timed edge and gives no figure. After the rising trip,
+``above`` stays near 0.8 V at the NAND's threshold, ``det_b`` rises back to
+0.85 V and ``det`` dips to 0.66 V before ``above`` finally rises. The
+schematic estimated 1 to 3 fF on the comparator's high-impedance nodes, and
+the extraction gives far more.
+
+The table below lists the extracted and estimated loads.
+
+========== ========= =========
+Net        Extracted Estimated
+========== ========= =========
+above      32 fF     2 fF
+o3         35 fF     3 fF
+x          26 fF     3 fF
+nsink      25 fF     1 fF
+drain_tap  41 fF     2 fF
+drain_ref  33 fF     2 fF
+========== ========= =========
+
+This includes 12.7 fF from ``o3`` to ``above``, 10.1 fF from ``x`` to
+``nsink``, 18.7 fF from ``det`` to ``det_b`` and 13.3 fF from ``det`` to
+``ref_ok``. Most of it comes from the full-height trunks of the detector's
+channels, which run side by side. The threshold, hysteresis and ripple rows
+still hold. In the power-up run the slower decision put ``det`` at 6.38 us
+at tt and 6.27 us at fast, so ``pgood`` was still low at 10 us (system,
+extracted core). The reference's ``ib_det`` output was doubled to 60 nA,
+which doubles every current of the comparator for 0.18 uA more quiescent
+current (3.24 uA at tt). ``det`` now rises at 5.20 and 5.39 us and
+``pgood`` at 9.25 and 9.25 us (tt and fast, system, extracted core), and
+the detector rows still hold over 20 samples. The local re-route of the
+high-impedance nodes, with a ``gnd`` or ``vstore`` track between neighbours
+and away from ``det``, ``det_b`` and ``ref_ok``, and a regenerative output
+stage are still to be made, so the decision rows stay open. With the doubled bias the decision bench gives 2.83 us rising and 1.99 us falling at fast, and at tt, as at slow, ``det`` now glitches at a trip of the slow ramp, so it gives no value there.
+
+26. Model counted the rectifier's idle current twice
+----------------------------------------------------
+
+The first model took the storage domain's current from a run with the RF
+input idle, and the source from runs with RF on. The idle rectifier draws
+0.8 uA at 1.55 V (tt), which is already part of its net output with RF on.
+The model's consumption was therefore about 1.1 uA too high, and its
+``vstore`` 3.4 % below the extracted transistors (1.612 V against 1.669 V at
+tt). The model bench now runs the idle core alone on the same voltage steps
+and subtracts its current, and the model uses it only as the floor of the
+source current when there is no RF. The error fell to 0.5 % at tt.

@@ -19,6 +19,9 @@ enables the LDO, which brings up the 1.2 V rail `vldo`. A level shifter then
 releases the reset of a power-up sequencer on the rail, which asserts `pgood`
 eight cycles of the 2 MHz clock later and stops its own clock.
 
+The full datasheet, with operating conditions and the curves over input
+power and load, is doc/datasheet.rst.
+
 The block diagram shows the signal flow.
 
 ```
@@ -67,65 +70,92 @@ The blocks are one subcircuit a file under `circuits/`.
 
 ## 3 Results
 
-Every figure below comes from the schematic (no block is drawn yet) in
-ngspice, through `signoff sim signoff/eucrad.toml BENCH --corner C` on the
-blocks as committed, with the kit's corners: tt at 27 C, slow (ss,
-0 C, wcs passives) and fast (ff, 70 C, bcs passives). Ranges over mismatch
-are 20 samples. The table gives each row of the specification and of the
-project's own review cases with its limit.
+Every figure below comes from ngspice, through `signoff sim
+signoff/eucrad.toml BENCH --corner C` on the blocks as committed, with the
+kit's corners: tt at 27 C, slow (ss, 0 C, wcs passives) and fast (ff, 70 C,
+bcs passives). The core (rectifier and detector) is simulated from its
+extracted layout (`make layout`) in every bench that holds it: `efficiency`,
+`sensitivity`, `system`, `detector`, `ripple`, `decision`, `quiescent`,
+`coldstart`, `lv_stress` and `model`. The reference, LDO, clamp, level
+shifter and sequencer are schematics, so signoff reports these rows as met
+on the schematic. Ranges over mismatch are 20 samples. The table gives each
+row of the specification and of the project's own review cases with its
+limit.
 
 | Row                         | Bench             | Limit            | tt            | slow          | fast          |
 |-----------------------------|-------------------|------------------|---------------|---------------|---------------|
-| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 37.1 | 33.6 | 32.4 |
-| Match share (%)             | `efficiency`      |                  | 76.2          | 72.9          | 77.8          |
-| Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 21.5          | 20.3          | 17.9          |
-| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.216         | 1.194         | 1.220         |
-| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.216         | 1.194         | 1.220         |
-| Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.707 to 1.816 | 1.669 to 1.786 | 1.726 to 1.832 |
-| Falling threshold (V)       | `detector`        | at least 1.40    | 1.546 to 1.659 | 1.513 to 1.639 | 1.539 to 1.649 |
-| Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.143 to 0.173 | 0.138 to 0.168 | 0.170 to 0.198 |
+| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 34.7 | 29.7 | 31.1 |
+| Match share (%)             | `efficiency`      |                  | 72.2          | 67.5          | 75.1          |
+| Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 20.2          | 18.6          | 16.9          |
+| Stretch: `vstore` at -18 dBm, no load, less the rising threshold (V) | `sensitivity` | stretch, at least 0 | -0.557 | -1.372 | -0.593 |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.214         | 1.192         | 1.220         |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.214         | 1.192         | 1.220         |
+| Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.690 to 1.820 | 1.661 to 1.794 | 1.717 to 1.836 |
+| Falling threshold (V)       | `detector`        | at least 1.40    | 1.529 to 1.640 | 1.485 to 1.619 | 1.532 to 1.634 |
+| Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.160 to 0.180 | 0.159 to 0.188 | 0.185 to 0.202 |
 | Transitions on a rippled fall | `ripple`        | exactly 1        | 1             | 1             | 1             |
-| Detector decision, rising (us) | `decision`     | at most 0.3      | 2.07          | 4.72          | 1.55          |
+| Detector decision, rising (us) | `decision`     | at most 0.3      | no value      | no value      | 2.83          |
+| Detector decision, falling (us) | `decision`    | at most 0.3      | no value      | no value      | 1.99          |
 | LDO phase margin, worst of grid (deg) | `ldo_ac` | at least 45     | 57.6          | 63.5          | 51.8          |
 | LDO enable to 0.9 V (us)    | `ldo_enable`      | at most 1.0      | 0.23          | 0.32          | 0.35          |
 | Reference within 2% at `vstore` (V) | `refstart` | at most 1.40    | 1.264         | 1.314         | 1.173         |
 | Reference at 2.2 V (V)      | `refstart`        | at least 0.3     | 0.860         | 0.847         | 0.865         |
 | `vldo` at `vstore` = 1.40 V (V) | `rail`        | 1.12 to 1.28     | 1.213         | 1.192         | 1.221         |
-| Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.06          |               |               |
+| Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.24          |               |               |
 | Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 8.9           | 5.2           | 25.1          |
 | Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.994         | 2.022         |
 | Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.158         | 2.139         | 2.162         |
 | Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 63.3          | 63.5          | 60.7          |
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
-| Cold start: least net current (uA) | `coldstart` | above 0         | 17.6          | 17.6          | 12.7          |
+| Cold start: least net current (uA) | `coldstart` | above 0         | 15.7          | 15.3          | 10.6          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
-| Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.739 to 0.763 | 0.823 to 0.847 | 0.634 to 0.658 |
-| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.780 to 0.803 | 0.865 to 0.889 | 0.674 to 0.697 |
-| Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.835 to 0.859 | 0.922 to 0.947 | 0.728 to 0.752 |
+| Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.756 to 0.804 | 0.742 to 0.796 | 0.743 to 0.792 |
+| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.769 to 0.824 | 0.760 to 0.819 | 0.756 to 0.809 |
+| Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.811 to 0.859 | 0.817 to 0.867 | 0.790 to 0.838 |
 | Clock edges, release to `pgood`, sequencer alone | `sequencer_tran` | exactly 8 | 8 | 8       | 8             |
+| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.55 | 0.68 | 0.32 |
+| Failed checks around the model (count) | `logic_bench` | 0            | 0             |               |               |
+| Unknown outputs in the reset test (count) | `logic_reset` | 0          | 0             |               |               |
+| Routing violations of the sequencer (count) | `logic_flow` | 0         | 0             |               |               |
+| Worst slack, slow and fast kit corners, 5% derate (ns) | `logic_flow` | at least 0 | |  0.41         | 0.14          |
 
-The typical power-up run (`make sim`, schematic, tt) passes the rising
+The decision bench gives no value at tt and slow, because `det` glitches at
+a trip of its slow ramp and the deck takes the glitch for the timed edge
+(doc/failures.rst, note 25).
+
+The model row compares the model's steady `vstore` with a held-voltage
+search on the extracted core and schematic blocks at the same corner
+(`model` bench). The logic rows have no corner: `logic_bench` and
+`logic_reset` run in Icarus, and `logic_flow` takes the sequencer through
+ORFS and times the routed block with the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) cell libraries, printed under slow and fast.
+
+The typical power-up run (`make sim`, extracted core, tt) passes the rising
 threshold, decides and releases at the times below.
 
 The power-up figures come from `signoff sim signoff/eucrad.toml system
---corner C` on the schematic with the five-pair clamp, one run a corner. Times count from the start, 20 mV below the threshold that the same
+--corner C` with the extracted core and the other blocks schematic, one run
+a corner. Times count from the start, 20 mV below the threshold that the same
 deck measures on an idle 1 V/ms ramp.
 
 | Step                                  | tt      | slow    | fast    |
 |---------------------------------------|---------|---------|---------|
-| Measured rising threshold (V)         | 1.765   | 1.746   | 1.783   |
-| `vstore` passes the threshold (us)    | 2.31    | never   | 2.76    |
-| `det` high (us)                       | 3.59    | 1.83    | 3.89    |
-| `rst_n` released, 0.6 V (us)          | 3.81    | 2.48    | 4.04    |
-| `vldo` past 0.9 V (us)                | 3.84    | 2.56    | 4.06    |
-| `pgood` high (us)                     | 7.75    | 6.25    | 7.75    |
-| `vldo` at 10 us (V)                   | 1.216   | 1.194   | 1.220   |
+| Measured rising threshold (V)         | 1.769   | 1.760   | 1.787   |
+| `vstore` passes the threshold (us)    | 2.66    | never   | 3.28    |
+| `det` high (us)                       | 5.20    | 0.00    | 5.39    |
+| `rst_n` released, 0.6 V (us)          | 5.42    | 0.62    | 5.55    |
+| `vldo` past 0.9 V (us)                | 5.45    | 0.76    | 5.57    |
+| `pgood` high (us)                     | 9.25    | 4.25    | 9.25    |
+| `vldo` at 10 us (V)                   | 1.214   | 1.192   | 1.220   |
 | Clock edges from release to `pgood`   | 8       | 8       | 8       |
 
-At slow the detector rose with `vstore` at 1.741 V, below the threshold
-measured on the idle ramp, because the RF ripple on `vstore` reaches the
-divider. The decision took 1.27 us at tt and 1.13 us at fast. While the rail
-passes about 0.4 V, `pgood` shows a 0.27 V spike before the flip-flops' reset
+At slow the detector rose 4 ns after the start, with `vstore` at 1.740 V,
+below the threshold measured on the idle ramp, because the RF ripple on
+`vstore` reaches the divider and the extracted detector glitches at slow
+(doc/failures.rst, note 25). The decision took 2.55 us at tt and 2.11 us at
+fast. The slow column comes from the run before the reference's `ib_det` was
+doubled (same command, extracted core). While the rail
+passes about 0.4 V, `pgood` shows a 0.3 V spike before the flip-flops' reset
 takes hold (doc/system_tt.png). The power-up part of the run uses a relative
 tolerance of 1e-3 to fit CI (doc/design_review.rst, section 2).
 
@@ -138,31 +168,34 @@ from the kit's PCells. Its DRC is clean in the kit's deck. Magic's
 extraction, matched against the schematic without the two isolated p-wells
 that signoff cannot read yet, gives 77,538 um2 (`core.area_um2`) and
 1,188 fF of wiring (`core.wiring_fF`), and the simulated netlist adds the
-wells back. On that extraction the core's own row in signoff/core.toml
-(`core_efficiency`, at least 25%) reads 34.7% at tt, 29.8% at slow and 31.1%
-at fast (`signoff run signoff/core.toml`, extracted core, other blocks
-schematic). The figures in the table above still come from the schematic
-core, and signoff/core.toml is not yet part of `make check`. The picture is
-drawn by scripts/plot_layout.py (`make layout-plot`).
+wells back (`signoff run signoff/core.toml`, which `make check` runs). On
+that extraction the core's own row in signoff/core.toml (`core_efficiency`,
+at least 25%) reads 34.7% at tt, 29.8% at slow and 31.1% at fast. The same
+extracted netlist is the core of every bench in the table above. The picture
+is drawn by scripts/plot_layout.py (`make layout-plot`).
 
 ![Core layout](doc/core_layout.png)
 
 The rows that are not met are listed with their figures in signoff/pending,
-together with the parts not built yet: the extracted core in the macro's
-runs, the SystemVerilog model, the logic and model faults, the OpenROAD flow
-of the sequencer and `make sweep`. One circuit fault is planted
-(tests/faults/detector_divider_width.patch, the top divider device drawn at
-2 um instead of 20 um), and `signoff run` must catch it on the
-detector_rising row. `make crossings` runs each block's shortest bench at the
-four corner crossings outside CI and writes doc/crossings.rst. The rectifier departs from the specification in
-one respect, which signoff/pending also lists: its threshold compensation is
-static and partial, not synchronous (doc/plan_changes.rst, section 1).
+together with the parts not built yet. Three faults are planted, each a
+patch that `signoff run` applies to a copy: the detector's top divider device
+drawn at 2 um instead of 20 um in schematic and layout
+(tests/faults/detector_divider_width.patch, caught on detector_rising), a
+divider drain left open in the layout (tests/faults/core_divider_drain.patch,
+caught by the layout match in signoff/core.toml), and `pgood` on the seventh
+clock edge (tests/faults/sequencer_seventh_edge.patch, caught by
+logic_bench). `make crossings` runs each block's shortest bench at the four
+corner crossings outside CI and writes doc/crossings.rst. The rectifier
+departs from the specification in one respect, which signoff/pending also
+lists: its threshold compensation is static and partial, not synchronous
+(doc/plan_changes.rst, section 1).
 
 ## 4 Use
 
 The project needs the sign-off command `signoff`, ngspice, Yosys with
-read_slang, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk). `make sim` draws its plot with matplotlib, which it
+read_slang, Icarus Verilog, Magic, KLayout's Python module, the kit's stock
+OpenROAD flow (ORFS) under `$FLOW_HOME` and the IHP SG13G2 kit under
+`$PDK_ROOT` (default /opt/pdk). `make sim` draws its plot with matplotlib, which it
 installs from PyPI into a virtual environment under build/venv on its first
 run, so that run needs network access.
 
@@ -171,8 +204,10 @@ writes build/system_tt.png:
 
     make sim
 
-The whole check builds the sequencer netlist from source, runs the logic
-tests and `signoff run signoff/eucrad.toml`, and prints the open items:
+The whole check builds the sequencer netlist and the core's layout and
+extraction from source, runs the logic and model tests, `signoff run
+signoff/eucrad.toml` and `signoff run signoff/core.toml`, and prints the open
+items:
 
     make check
 
