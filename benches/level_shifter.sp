@@ -42,6 +42,12 @@ xls1     det det_b ib1 rail1 rst1 0  level_shifter
 xls2     det det_b ib2 rail2 rst2 0  level_shifter
 xls3     det det_b ib3 rail3 rst3 0  level_shifter
 
+* detector outputs' wire loads, as in the macro
+* Without them det is held only through 10 kohm and a few gates, and one slow
+* sample stopped ngspice with 'timestep too small' at det.
+xcw_det  det     0  cparasitic  c=15f
+xcw_detb det_b   0  cparasitic  c=15f
+
 * sequencer reset inputs
 * Six reset pins and their wire. Their coupling to the rail is not modelled
 * here; the whole-circuit run has the sequencer itself.

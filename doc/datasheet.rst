@@ -271,23 +271,23 @@ libraries.
      - ``level_shifter``
      - schematic
      - 0.7 to 0.9
-     - 0.756 to 0.804
-     - 0.742 to 0.796
-     - 0.743 to 0.792
+     - 0.763 to 0.799
+     - 0.754 to 0.793
+     - 0.749 to 0.787
    * - Reset release, 0.3 V/us rail ramp (V)
      - ``level_shifter``
      - schematic
      - 0.7 to 0.9
-     - 0.769 to 0.824
-     - 0.760 to 0.819
-     - 0.756 to 0.809
+     - 0.776 to 0.821
+     - 0.769 to 0.819
+     - 0.763 to 0.804
    * - Reset release, 3 V/us rail ramp (V)
      - ``level_shifter``
      - schematic
      - 0.7 to 0.9
-     - 0.811 to 0.859
-     - 0.817 to 0.867
-     - 0.790 to 0.838
+     - 0.809 to 0.857
+     - 0.823 to 0.869
+     - 0.786 to 0.834
    * - Clock edges, release to ``pgood``, sequencer alone
      - ``sequencer_tran``
      - schematic
@@ -300,8 +300,8 @@ libraries.
      - model, extracted core
      - at most 5
      - 0.55
-     - 0.68
-     - 0.32
+     - 0.26
+     - 0.31
    * - Failed checks around the model (count)
      - ``logic_bench``
      - RTL, model

@@ -80,7 +80,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - An always-on pull-down of about 20 nA, and release only between 0.7
        and 0.9 V of rail.
      - ``level_shifter`` (own rows ``shifter_hold_*``) and ``system``'s
-       ``release_cycles``: ``level_shifter`` run at tt, slow and fast with 20 samples each, each device biased from a reference of its own. Two pull-ups in parallel, an lv PMOS in strong inversion and an hv PMOS in weak inversion, trip against a sink that scales with ``ib_ls``, so the reference current's corner shift cancels the threshold shift (doc/failures.rst, note 19). The release lies in 0.742 to 0.867 V on every ramp, corner and sample, and ``rst_n`` stays below 0.1 V until at least 0.742 V of rail. ``system`` counts 8 edges from release to ``pgood`` at tt, slow and fast, and ``sequencer_tran`` (own row ``sequencer_cycles``) counts 8 on the kit-cell netlist alone at every corner. Both the edge count and the release window are met.
+       ``release_cycles``: ``level_shifter`` run at tt, slow and fast with 20 samples each, each device biased from a reference of its own. Two pull-ups in parallel, an lv PMOS in strong inversion and an hv PMOS in weak inversion, trip against a sink that scales with ``ib_ls``, so the reference current's corner shift cancels the threshold shift (doc/failures.rst, note 19). The release lies in 0.749 to 0.869 V on every ramp, corner and sample, and ``rst_n`` stays below 0.1 V until at least 0.749 V of rail. ``system`` counts 8 edges from release to ``pgood`` at tt, slow and fast, and ``sequencer_tran`` (own row ``sequencer_cycles``) counts 8 on the kit-cell netlist alone at every corner. Both the edge count and the release window are met.
    * - R8
      - major
      - A plain diode stack cannot both leak at most 50 nA at 1.85 V and

@@ -365,3 +365,19 @@ The model's consumption was therefore about 1.1 uA too high, and its
 tt). The model bench now runs the idle core alone on the same voltage steps
 and subtracts its current, and the model uses it only as the floor of the
 source current when there is no RF. The error fell to 0.5 % at tt.
+
+27. Two benches stopped in the clean-clone CI run
+-------------------------------------------------
+
+The CI run of commit 36b2da3 ended SIGNOFF FAIL on two runs that gave no
+value, with every other row met or listed. The model bench's transistor
+reference at slow failed gmin and source stepping after ``ib_det`` was
+doubled, and the bench refuses ngspice's transient fallback. Its deck now
+sets a 100 Gohm shunt on every node, with which gmin stepping converges. Its
+storage-domain deck then stopped with "timestep too small" at an
+isolated-well diode when the detector tripped at slow, and its largest step
+is now 50 ns instead of 0.2 us. One
+of the 60 level-shifter runs (slow, sample 9) stopped with "timestep too
+small" at ``det``, which the bench drove through 10 kohm with only gates on
+it. ``det`` and ``det_b`` now carry their 15 fF wire loads, as in the macro,
+and the sample releases at 0.763, 0.788 and 0.869 V.

@@ -47,7 +47,10 @@ xwvldo      vldo   0  cparasitic  c=40f
 * detector from power-up
 .ic v(det)=0 v(vldo)=0 v(rst_n)=0
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+* At slow gmin stepping failed even with a 1 Tohm shunt, and the transient
+* fallback is refused, so a 100 Gohm shunt on every node lets the operating
+* point converge. It draws about 15 pA from vstore, against microamps.
+.options method=gear reltol=1e-4 chgtol=1e-16 rshunt=1e11
 
 .control
 set num_threads=1

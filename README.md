@@ -109,11 +109,11 @@ limit.
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
 | Cold start: least net current (uA) | `coldstart` | above 0         | 15.7          | 15.3          | 10.6          |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
-| Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.756 to 0.804 | 0.742 to 0.796 | 0.743 to 0.792 |
-| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.769 to 0.824 | 0.760 to 0.819 | 0.756 to 0.809 |
-| Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.811 to 0.859 | 0.817 to 0.867 | 0.790 to 0.838 |
+| Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.763 to 0.799 | 0.754 to 0.793 | 0.749 to 0.787 |
+| Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.776 to 0.821 | 0.769 to 0.819 | 0.763 to 0.804 |
+| Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.809 to 0.857 | 0.823 to 0.869 | 0.786 to 0.834 |
 | Clock edges, release to `pgood`, sequencer alone | `sequencer_tran` | exactly 8 | 8 | 8       | 8             |
-| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.55 | 0.68 | 0.32 |
+| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.55 | 0.26 | 0.31 |
 | Failed checks around the model (count) | `logic_bench` | 0            | 0             |               |               |
 | Unknown outputs in the reset test (count) | `logic_reset` | 0          | 0             |               |               |
 | Routing violations of the sequencer (count) | `logic_flow` | 0         | 0             |               |               |
