@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset logic-bench logic-params logic-flow model model-test signoff crossings \
+.PHONY: all netlist sim bench check logic-test logic-reset logic-bench logic-params logic-flow model model-test signoff signoff-core crossings \
         sweep sweep-test layout layout-plot clean
 
 all: netlist
@@ -164,8 +164,14 @@ sweep-test:
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-check: netlist layout logic-test model-test sweep-test signoff
-	signoff run signoff/core.toml
+# The two sign-off runs go side by side. The core's three efficiency runs take
+# two cores beside the macro's eight, because the macro's longest bench
+# (system) sets the wall time and leaves cores idle at its end.
+signoff-core: netlist layout
+	signoff run -j 2 signoff/core.toml
+
+check: netlist layout logic-test model-test sweep-test
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff signoff-core
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

@@ -69,6 +69,11 @@ alterparam ramp_on = 0
 alterparam stair_on = 1
 reset
 alter rdrive = 1
+
+* The staircase runs at a relative tolerance of 1e-3, as the power-up in
+* system.sp does, which takes it from about 24 to 10 minutes at tt. It reads
+* net_ua_min low (12.8 against 15.9 uA at 1e-4, tt), so the row errs safe.
+option reltol=1e-3
 tran 10p 3u 0 50p uic
 
 * Each level is judged over its second half, after the edge's charge spike.

@@ -340,13 +340,13 @@ The power-up run (``system`` bench) starts from the operating point with
 idle 1 V/ms ramp, then applies -10 dBm with the 2 MHz clock and a 10 uA rail
 load (120 kohm and 50 pF). The times below count from that start (``signoff
 sim signoff/eucrad.toml system --corner C``, extracted core, other blocks
-schematic). The slow column comes from the run before the reference's
-``ib_det`` output was doubled.
+schematic). The slow column comes from the system run of the clean-clone CI
+run of commit 8389d58.
 
 =================================== ======= ======= =======
 Step                                tt      slow    fast
 =================================== ======= ======= =======
-Measured rising threshold (V)       1.769   1.760   1.787
+Measured rising threshold (V)       1.769   1.759   1.787
 ``vstore`` passes the threshold     2.66    never   3.28
 ``det`` high (us)                   5.20    0.00    5.39
 ``rst_n`` released (us)             5.42    0.62    5.55

@@ -140,7 +140,7 @@ deck measures on an idle 1 V/ms ramp.
 
 | Step                                  | tt      | slow    | fast    |
 |---------------------------------------|---------|---------|---------|
-| Measured rising threshold (V)         | 1.769   | 1.760   | 1.787   |
+| Measured rising threshold (V)         | 1.769   | 1.759   | 1.787   |
 | `vstore` passes the threshold (us)    | 2.66    | never   | 3.28    |
 | `det` high (us)                       | 5.20    | 0.00    | 5.39    |
 | `rst_n` released, 0.6 V (us)          | 5.42    | 0.62    | 5.55    |
@@ -153,8 +153,8 @@ At slow the detector rose 4 ns after the start, with `vstore` at 1.740 V,
 below the threshold measured on the idle ramp, because the RF ripple on
 `vstore` reaches the divider and the extracted detector glitches at slow
 (doc/failures.rst, note 25). The decision took 2.55 us at tt and 2.11 us at
-fast. The slow column comes from the run before the reference's `ib_det` was
-doubled (same command, extracted core). While the rail
+fast. The slow column comes from the system run of the clean-clone CI run of
+commit 8389d58 (extracted core), with `ib_det` at 60 nA. While the rail
 passes about 0.4 V, `pgood` shows a 0.3 V spike before the flip-flops' reset
 takes hold (doc/system_tt.png). The power-up part of the run uses a relative
 tolerance of 1e-3 to fit CI (doc/design_review.rst, section 2).
@@ -205,9 +205,9 @@ writes build/system_tt.png:
     make sim
 
 The whole check builds the sequencer netlist and the core's layout and
-extraction from source, runs the logic and model tests, `signoff run
-signoff/eucrad.toml` and `signoff run signoff/core.toml`, and prints the open
-items:
+extraction from source, runs the logic and model tests, then `signoff run
+signoff/eucrad.toml` on eight cores and `signoff run signoff/core.toml` on two
+beside it, and prints the open items:
 
     make check
 
