@@ -257,9 +257,9 @@ libraries.
      - ``coldstart``
      - extracted core
      - above 0
-     - 15.7
-     - 15.3
-     - 10.6
+     - 12.8
+     - 11.9
+     - 7.3
    * - Stage reverse charge at 0.62 V (%)
      - ``rectifier_stage``
      - schematic
@@ -299,9 +299,9 @@ libraries.
      - ``model``
      - model, extracted core
      - at most 5
-     - 0.55
+     - 0.09
      - 0.26
-     - 0.31
+     - 0.13
    * - Failed checks around the model (count)
      - ``logic_bench``
      - RTL, model

@@ -124,7 +124,7 @@ its figure. Every figure is from the schematic, with the bench and corner named.
        near its value. While ``ref_ok`` is low, ``det`` stays low and the
        shunt stays off.
      - ``coldstart`` (own rows ``coldstart_det``, ``coldstart_charge``):
-       run at tt, slow and fast. No step has ``det`` high, ``ref_ok`` stays low through the 0.5 us steps, and the least net charging current is 17.6, 17.6 and 12.7 uA. Met.
+       run at tt, slow and fast. No step has ``det`` high, ``ref_ok`` stays low through the 0.5 us steps, and the least net charging current is 12.8, 11.9 and 7.3 uA (extracted core). The staircase runs at a relative tolerance of 1e-3 to fit CI, which reads the current low: at 1e-4 the same runs gave 15.9, 15.7 and 9.9 uA. Met.
    * - R14
      - major
      - A high-gain comparator driving the shunt gate puts a second pole below
@@ -151,9 +151,16 @@ and a run with the bench's 60-minute limit timed out. A larger maximum step
 (100 ps) saved little (196 s); reltol 1e-3 took 81 s and read the charging
 current about 10% low, which makes the timeline late rather than early. The
 power-up part of ``system`` therefore runs at reltol 1e-3, and the whole
-bench takes about 35 minutes a corner, above the plan's 20 minutes. The
-three corners run side by side, so CI takes about 40 minutes against its
-30-minute aim. ``coldstart`` takes about 30 minutes a corner.
+bench takes about 29 minutes a corner, above the plan's 20 minutes (clean-clone
+CI run of commit 8389d58, extracted core). The three corners run side by side.
+
+In that CI run ``coldstart`` took 24 minutes a corner at reltol 1e-4 and
+started 20 minutes in, after the locked rows' runs, so it ended last and the
+macro's sign-off took 45 minutes, with the core's sign-off after it. Its
+staircase now runs at reltol 1e-3 as well (about 10 minutes at tt), which
+reads the least net current 19 to 27% low, on the safe side of its row. The
+cold-start and lv-stress rows stand first among the own rows, so their runs
+start with the locked ones, and the core's sign-off runs beside the macro's.
 
 3 Review of the changed architecture
 ====================================

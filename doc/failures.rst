@@ -381,3 +381,21 @@ of the 60 level-shifter runs (slow, sample 9) stopped with "timestep too
 small" at ``det``, which the bench drove through 10 kohm with only gates on
 it. ``det`` and ``det_b`` now carry their 15 fF wire loads, as in the macro,
 and the sample releases at 0.763, 0.788 and 0.869 V.
+
+28. Model clamp knee read on a fast ramp
+----------------------------------------
+
+The model bench read the clamp's knee at 1.868 V at tt, against 2.014 V in
+``clamp_leak``, from a 1 V/ms ramp of ``vstore``. The clamp's divider carries
+tens of pA (about 10 pA at slow), so on a ramp its tap follows the divider's
+own capacitances and not its currents, and the clamp snapped on 146 mV early.
+A DC sweep needed ngspice's transient fallback at slow, which the model bench
+refuses, and a ramp of 0.01 V/ms still read 1.951 V at slow against 1.994 V.
+The characterisation now ramps at 0.001 V/ms through the knee (1.991 V at
+slow in a run of that ramp alone). The same lag means the clamp conducts
+below its static knee while ``vstore`` rises fast. The transistor benches
+(``system``, ``lv_stress``, ``clamp_step``) include it, and the model does not.
+The model bench's knee is now 2.014, 1.991 and 2.021 V (tt, slow, fast),
+against 2.014, 1.994 and 2.021 V in ``clamp_leak`` (model bench runs with
+this deck, extracted core; model_agreement unchanged at 0.09, 0.26 and
+0.13 %).

@@ -44,7 +44,7 @@ LDO_SUPPLIES      = (1.4, 1.8, 2.2)
 LDO_NOMINAL       = 1.8
 KNEE_CURRENT      = 1e-6
 CLAMP_SPAN        = 0.05
-CLAMP_RAMP_START  = 120e-6
+CLAMP_RAMP_START  = 1e-3
 RELEASE_LEVEL     = 0.1
 
 # averaging windows at the end of the stairs of storage.sp and idle.sp

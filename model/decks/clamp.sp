@@ -1,18 +1,20 @@
 EUCRAD model characterisation: clamp current through its knee
 * ------------------------------------------------------------------------------
-* clamp.sp    Clamp current on a 1 V/ms ramp of vstore
+* clamp.sp    Clamp current on a slow ramp of vstore
 * ------------------------------------------------------------------------------
 
 .include @HEADER@
 .include @NETLIST@
 
 * supply
-* Power-up from 0 V with every node discharged (uic), then a 1 V/ms ramp
-* through the knee. Operating points near the range found the reference in a
-* wrong state at the slow corner, and a DC sweep lost convergence there. The
-* 2.2 nF is in place, as it is the clamp loop's dominant pole; vmeter carries
-* the clamp's current alone.
-vsupply  supply  0       pwl(0 0 100u 1.4 120u 1.4 1120u 2.4)
+* Power-up from 0 V with every node discharged (uic), 0.9 ms at 1.4 V, then
+* 0.01 V/ms to 1.8 V and 0.001 V/ms through the knee. A lone operating point
+* near the range found the reference in a wrong state at slow, and a DC sweep
+* from 1.4 V needed ngspice's transient fallback there. The clamp's divider
+* carries about 10 pA at slow and follows its own capacitances on a faster
+* ramp: the knee read 1.868 V at 1 V/ms (tt) and 1.951 V at 0.01 V/ms (slow),
+* against 2.014 and 1.994 V in clamp_leak.sp.
+vsupply  supply  0       pwl(0 0 100u 1.4 1m 1.4 41m 1.8 341m 2.1)
 rsource  supply  vstore  10
 cstore   vstore  0       2.2n
 vmeter   vstore  vclamp  0
@@ -28,14 +30,16 @@ xcload_vref  vref     0        cparasitic  c=300f
 * device under test
 xclamp   vclamp vref ib_clamp ref_ok 0  clamp
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+* The default gmin of 1 pS on the divider's tap would load it and move the
+* knee, as in clamp_leak.sp, so gmin is set far below it.
+.options method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vstore) i(vmeter)
-tran 0.1u 1120u 0 0.5u uic
+tran 20u 341m 0 100u uic
 wrdata @OUT@ v(vstore) i(vmeter)
 .endc
 

@@ -107,13 +107,13 @@ limit.
 | Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.158         | 2.139         | 2.162         |
 | Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 63.3          | 63.5          | 60.7          |
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
-| Cold start: least net current (uA) | `coldstart` | above 0         | 15.7          | 15.3          | 10.6          |
+| Cold start: least net current (uA) | `coldstart` | above 0         | 12.8          | 11.9          | 7.3           |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
 | Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.763 to 0.799 | 0.754 to 0.793 | 0.749 to 0.787 |
 | Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.776 to 0.821 | 0.769 to 0.819 | 0.763 to 0.804 |
 | Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.809 to 0.857 | 0.823 to 0.869 | 0.786 to 0.834 |
 | Clock edges, release to `pgood`, sequencer alone | `sequencer_tran` | exactly 8 | 8 | 8       | 8             |
-| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.55 | 0.26 | 0.31 |
+| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.09 | 0.26 | 0.13 |
 | Failed checks around the model (count) | `logic_bench` | 0            | 0             |               |               |
 | Unknown outputs in the reset test (count) | `logic_reset` | 0          | 0             |               |               |
 | Routing violations of the sequencer (count) | `logic_flow` | 0         | 0             |               |               |
@@ -125,7 +125,7 @@ a trip of its slow ramp and the deck takes the glitch for the timed edge
 
 The model row compares the model's steady `vstore` with a held-voltage
 search on the extracted core and schematic blocks at the same corner
-(`model` bench). The logic rows have no corner: `logic_bench` and
+(`model` bench, figures from the clean-clone CI run of commit 8389d58). The logic rows have no corner: `logic_bench` and
 `logic_reset` run in Icarus, and `logic_flow` takes the sequencer through
 ORFS and times the routed block with the kit's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) cell libraries, printed under slow and fast.
