@@ -177,14 +177,20 @@ is drawn by scripts/plot_layout.py (`make layout-plot`).
 ![Core layout](doc/core_layout.png)
 
 The rows that are not met are listed with their figures in signoff/pending,
-together with the parts not built yet. Three faults are planted, each a
-patch that `signoff run` applies to a copy: the detector's top divider device
+together with the parts not built yet. Four faults are planted, each a
+patch that `signoff run` applies to a copy: the rectifier's NMOS switches
+drawn at 0.8 um instead of 8 um in schematic and layout
+(tests/faults/rectifier_switch_width.patch, caught on charge_current at slow
+and fast), the detector's top divider device
 drawn at 2 um instead of 20 um in schematic and layout
 (tests/faults/detector_divider_width.patch, caught on detector_rising), a
 divider drain left open in the layout (tests/faults/core_divider_drain.patch,
 caught by the layout match in signoff/core.toml), and `pgood` on the seventh
 clock edge (tests/faults/sequencer_seventh_edge.patch, caught by
-logic_bench). `make crossings` runs each block's shortest bench at the four
+logic_bench). The switch slip moves the model's `vstore` error from 0.09 to
+0.95 % at tt (`signoff sim signoff/eucrad.toml model --corner tt` on the
+patched copy, extracted core), within the model row, because the model is
+characterised from the same circuit and follows it. `make crossings` runs each block's shortest bench at the four
 corner crossings outside CI and writes doc/crossings.rst. The rectifier
 departs from the specification in one respect, which signoff/pending also
 lists: its threshold compensation is static and partial, not synchronous
