@@ -406,11 +406,12 @@ in signoff/pending, which CI prints.
   netlist adds them back.
 - The rectifier's threshold compensation is static and partial, not
   synchronous (doc/plan_changes.rst, section 1).
-- The planted circuit fault that moves the model's figure (rectifier NMOS
-  switches at a tenth of their width) is caught by the charge-current row,
-  not by the model's own row. The model is characterised from the same
-  circuit and follows the slip, so its error moves only from 0.09 to 0.95 %
-  at tt (``model`` bench on the patched copy, extracted core).
+
+The planted circuit fault that moves the model's figure (rectifier NMOS
+switches at a tenth of their width) is caught by the charge-current row, not
+by the model's own row. The model is characterised from the same circuit and
+follows the slip, so its error moves only from 0.09 to 0.95 % at tt (``model``
+bench on the patched copy, extracted core).
 
 The stretch rows are printed and gate nothing. At tt the efficiency
 (34.7%) misses the 35% stretch, and at -18 dBm with no load ``vstore``
