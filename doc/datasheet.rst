@@ -383,7 +383,7 @@ scripts/sweep.py.
 ========
 
 The core is drawn by layout/core.py from the kit's PCells (``make layout``).
-It measures 77,538 um2 (``core.area_um2``) with 1,188 fF of extracted wiring
+It measures 82,546 um2 (``core.area_um2``) with 1,233 fF of extracted wiring
 (``core.wiring_fF``), and its DRC is clean in the kit's deck
 (``signoff run signoff/core.toml``). The picture below is drawn by
 scripts/plot_layout.py (``make layout-plot``).

@@ -399,3 +399,49 @@ The model bench's knee is now 2.014, 1.991 and 2.021 V (tt, slow, fast),
 against 2.014, 1.994 and 2.021 V in ``clamp_leak`` (model bench runs with
 this deck, extracted core; model_agreement unchanged at 0.09, 0.26 and
 0.13 %).
+
+29. Detector decision after the local re-route
+----------------------------------------------
+
+The detector's high-impedance nets were spaced from each other and from
+``det``, ``det_b`` and ``ref_ok`` by empty channel slots, and the comparator
+devices were moved to the start of their rows beside the trunks. The table
+below lists the extracted loads before and after.
+
+========== ========= =========
+Net        Before    After
+========== ========= =========
+above      32 fF     25 fF
+o3         35 fF     26 fF
+x          26 fF     15 fF
+nsink      25 fF     14 fF
+drain_tap  41 fF     42 fF
+drain_ref  33 fF     33 fF
+========== ========= =========
+
+Grounded tracks in the empty slots were tried first. They raised ``o3`` to
+51 fF and ``x`` to 37 fF and slowed the decision to 4.20 and 4.78 us at tt.
+With the empty slots, ``det`` no longer glitches at a slow trip, and the
+decision bench gives 3.26 and 3.34 us at tt, 8.43 and 9.01 us at slow and
+2.41 and 1.86 us at fast (rising and falling, extracted core). The
+threshold, hysteresis and ripple rows still hold at every corner, and the
+quiescent and typical power-up rows at tt.
+
+A 38 fF MIM capacitor from ``det`` to ``above`` was tried as a regenerative
+stage. It removed the glitch on the earlier layout. On the re-routed core it
+added 0.6 us to the falling decision at tt, because ``above`` must slew to
+the NAND's threshold on the current of ``xmsink4`` before ``det`` moves, so
+it was removed. With its top plate on ``above``, the kit's 55 mohm series
+resistor on the MIM's top pin stopped the operating point of the quiescent
+bench.
+
+The decision is set before the output moves. After the rising threshold,
+``x`` rises about 80 mV from its clamped rest to the trip of ``xm3`` in
+2.0 us. It then rises another 70 mV while ``o3`` falls 0.54 V to the trip of
+``xm4`` in 1.0 us, and the output follows within 0.3 us. About 3 fC on
+``x`` arrives in 3 us, so the net current grows at about 0.7 nA/us, and a
+0.3 us decision would need that growth about 100 times faster. With the
+wiring of the six comparator nodes removed, the decision is still 1.61 and
+2.47 us at tt. The rows need a comparator without the follower's dead band
+at ``x``, such as set and reset comparators into a latch. That is not yet
+built, so the decision rows stay open.

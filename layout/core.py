@@ -82,6 +82,8 @@ class Channel:
     def __init__(self, y, slots):
         self.track = {}
         for index, slot in enumerate(slots):
+            if slot is None:
+                continue
             for net in (slot,) if isinstance(slot, str) else slot:
                 self.track[net] = y + 0.4 + index * TRACK_PITCH
         self.extent = {}
@@ -234,9 +236,13 @@ stage_nets = [
 stage_slots = ["gnd", "vstore", "v2", "v1", ("gp1", "gp2", "gp3"), ("gn1", "gn2", "gn3"),
                ("s1", "s2", "s3")]
 
-detector_nets = ["gnd", "vstore", "vsense", "vref", "ib_det", "ref_ok", "det", "det_b",
-                 "upper", "tap", "lower", "nbias", "common", "o3", "above", "drain_tap",
-                 "drain_ref", "ext_t", "ext_r", "x", "nsink", "live_b", "live", "stack1", "stack2"]
+# Empty slots (None) double the pitch around the comparator's high-impedance
+# nets and the outputs. Grounded tracks in those slots were tried and took the
+# comparator nodes from about 30 to about 50 fF, so the slots are left empty.
+detector_nets = ["gnd", "vstore", "vsense", "vref", "ib_det", "ref_ok", None, "det", None,
+                 "det_b", None, "upper", "tap", "lower", "nbias", "common", None, "o3", None,
+                 "above", None, "drain_tap", None, "drain_ref", None, "ext_t", "ext_r",
+                 None, "x", None, "nsink", None, "live_b", "live", "stack1", "stack2"]
 
 # the detector's first channel lies level with the rectifier's
 detector_device_channel = Channel(0.0, detector_nets)
@@ -331,8 +337,8 @@ row_x = DX + len(detector_nets) * TRUNK_PITCH + 3.0
 detector_channels = [detector_device_channel]
 
 
-def row(devices, y, channel, kind, well=None):
-    x = row_x
+def row(devices, y, channel, kind, well=None, start=None):
+    x = row_x if start is None else start
     start = x
     for name, width, length, fingers, drain, gate, source, bulk in devices:
         right, _ = mos(kind, x, y, width, length, fingers, drain, gate, source, bulk, channel)
@@ -348,52 +354,54 @@ def next_channel(y):
     return channel, channel.top + 1.5
 
 
-# bias mirror, sinks and output gating
+# Comparator devices come first in each row, next to the trunks, so that the
+# high-impedance tracks stay short.
+
+# sinks, output gating and bias mirror
 nmos_rows = [
-    ("mbias", 1, 4, 1, "ib_det", "ib_det", "gnd", "gnd"),
-    ("mtail", 2, 4, 1, "common", "nbias", "gnd", "gnd"),
     ("msink3", 1, 4, 1, "o3", "nbias", "gnd", "gnd"),
-    ("msink4", 1, 4, 1, "above", "nbias", "gnd", "gnd"),
-    ("mlive_n", 1, 4, 1, "live_b", "nbias", "gnd", "gnd"),
-    ("mnsink", 0.5, 2, 1, "nsink", "nsink", "gnd", "gnd"),
-    ("mnx", 0.5, 2, 1, "x", "nsink", "gnd", "gnd"),
     ("mfn", 0.3, 0.5, 1, "vstore", "o3", "x", "gnd"),
-    ("mlive_in", 0.5, 0.5, 1, "live", "live_b", "gnd", "gnd"),
+    ("mnx", 0.5, 2, 1, "x", "nsink", "gnd", "gnd"),
+    ("mnsink", 0.5, 2, 1, "nsink", "nsink", "gnd", "gnd"),
+    ("msink4", 1, 4, 1, "above", "nbias", "gnd", "gnd"),
     ("mhold", 0.5, 0.5, 1, "above", "live_b", "gnd", "gnd"),
     ("mnand_na", 1, 0.5, 1, "det_b", "above", "stack1", "gnd"),
     ("mnand_nr", 1, 0.5, 1, "stack1", "ref_ok", "stack2", "gnd"),
     ("mnand_nl", 1, 0.5, 1, "stack2", "live", "gnd", "gnd"),
     ("mdet_n", 1, 0.5, 1, "det", "det_b", "gnd", "gnd"),
+    ("mtail", 2, 4, 1, "common", "nbias", "gnd", "gnd"),
+    ("mbias", 1, 4, 1, "ib_det", "ib_det", "gnd", "gnd"),
+    ("mlive_n", 1, 4, 1, "live_b", "nbias", "gnd", "gnd"),
+    ("mlive_in", 0.5, 0.5, 1, "live", "live_b", "gnd", "gnd"),
 ]
 y = DEVICE_Y + 1.0
 row(nmos_rows, y, detector_device_channel, "nmosHV")
 
-# loads, hysteresis, comparison and gating on vstore
+# follower in a well of its own on o3, then loads, hysteresis, comparison
+# and gating on vstore
+channel, y = next_channel(y + 6.0)
+right, _ = mos("pmosHV", row_x, y, 0.3, 0.5, 1, "gnd", "o3", "x", "o3", channel)
 pmos_rows = [
+    ("m3", 0.5, 1, 1, "o3", "x", "vstore", "vstore"),
+    ("m4", 1, 1, 1, "above", "o3", "vstore", "vstore"),
+    ("mnand_pa", 1, 0.5, 1, "det_b", "above", "vstore", "vstore"),
+    ("mout_t", 0.5, 2, 1, "x", "drain_tap", "vstore", "vstore"),
+    ("mout_r", 0.5, 2, 1, "nsink", "drain_ref", "vstore", "vstore"),
     ("mload_t", 0.5, 2, 1, "drain_tap", "drain_tap", "vstore", "vstore"),
     ("mload_r", 0.5, 2, 1, "drain_ref", "drain_ref", "vstore", "vstore"),
     ("mext_t", 1.3, 2, 1, "ext_t", "drain_tap", "vstore", "vstore"),
     ("msw_t", 0.3, 2, 1, "drain_tap", "det", "ext_t", "vstore"),
     ("mext_r", 1.3, 2, 1, "ext_r", "drain_ref", "vstore", "vstore"),
     ("msw_r", 0.3, 2, 1, "drain_ref", "det_b", "ext_r", "vstore"),
-    ("mout_t", 0.5, 2, 1, "x", "drain_tap", "vstore", "vstore"),
-    ("mout_r", 0.5, 2, 1, "nsink", "drain_ref", "vstore", "vstore"),
-    ("m3", 0.5, 1, 1, "o3", "x", "vstore", "vstore"),
-    ("m4", 1, 1, 1, "above", "o3", "vstore", "vstore"),
-    ("mlive_ip", 1, 0.5, 1, "live", "live_b", "vstore", "vstore"),
-    ("mnand_pa", 1, 0.5, 1, "det_b", "above", "vstore", "vstore"),
     ("mnand_pr", 1, 0.5, 1, "det_b", "ref_ok", "vstore", "vstore"),
     ("mnand_pl", 1, 0.5, 1, "det_b", "live", "vstore", "vstore"),
     ("mdet_p", 2, 0.5, 1, "det", "det_b", "vstore", "vstore"),
+    ("mlive_ip", 1, 0.5, 1, "live", "live_b", "vstore", "vstore"),
 ]
-channel, y = next_channel(y + 6.0)
-x = row(pmos_rows, y, channel, "pmosHV", well=2.7)
+x = row(pmos_rows, y, channel, "pmosHV", well=2.7, start=right + 4.6)
 
-# wells of their own: the follower's on o3, the live replica's on vsense
-x0 = x + 3.0
-right, _ = mos("pmosHV", x0, y, 0.3, 0.5, 1, "gnd", "o3", "x", "o3", channel)
-x0 = right + 4.0
-mos("pmosHV", x0, y, 1, 4, 1, "live_b", "upper", "vsense", "vsense", channel)
+# live replica in a well of its own on vsense
+mos("pmosHV", x + 3.0, y, 1, 4, 1, "live_b", "upper", "vsense", "vsense", channel)
 
 # input pair
 channel, y = next_channel(y + 6.0)
@@ -434,10 +442,13 @@ rect("ThickGateOx", row_x - 2.5, DEVICE_Y - 0.5, row_x + 130.0, y - 2.0)
 # detector trunks and ports
 PORTS = ("vstore", "vsense", "vref", "ib_det", "ref_ok", "det", "det_b", "gnd")
 for slot, net in enumerate(detector_nets):
+    if net is None:
+        continue
+    x = DX + slot * TRUNK_PITCH
     used = [channel for channel in detector_channels if net in channel.extent]
     if net in ("gnd", "vstore"):
         used.append(device_channel)  # the rectifier's rails
-    trunk(net, DX + slot * TRUNK_PITCH, used, label=net if net in PORTS else None)
+    trunk(net, x, used, label=net if net in PORTS else None)
 
 for channel in rectifier_channels + detector_channels:
     channel.draw()

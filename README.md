@@ -166,8 +166,8 @@ The plot below is drawn by scripts/plot_system.py from the tt run.
 The core (rectifier and detector) is drawn by layout/core.py (`make layout`)
 from the kit's PCells. Its DRC is clean in the kit's deck. Magic's
 extraction, matched against the schematic without the two isolated p-wells
-that signoff cannot read yet, gives 77,538 um2 (`core.area_um2`) and
-1,188 fF of wiring (`core.wiring_fF`), and the simulated netlist adds the
+that signoff cannot read yet, gives 82,546 um2 (`core.area_um2`) and
+1,233 fF of wiring (`core.wiring_fF`), and the simulated netlist adds the
 wells back (`signoff run signoff/core.toml`, which `make check` runs). On
 that extraction the core's own row in signoff/core.toml (`core_efficiency`,
 at least 25%) reads 34.7% at tt, 29.8% at slow and 31.1% at fast. The same
