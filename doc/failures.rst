@@ -431,7 +431,7 @@ A 38 fF MIM capacitor from ``det`` to ``above`` was tried as a regenerative
 stage. It removed the glitch on the earlier layout. On the re-routed core it
 added 0.6 us to the falling decision at tt, because ``above`` must slew to
 the NAND's threshold on the current of ``xmsink4`` before ``det`` moves, so
-it was removed. With its top plate on ``above``, the kit's 55 mohm series
+it was removed. With its top plate on ``above``, the kit's 55 milliohm series
 resistor on the MIM's top pin stopped the operating point of the quiescent
 bench.
 
