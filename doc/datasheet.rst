@@ -125,36 +125,36 @@ libraries.
      - extracted core
      - 1.12 to 1.28
      - 1.214
-     - 1.192
+     - 1.179
      - 1.220
    * - Power-up: ``pgood`` at 10 us (V)
      - ``system``
      - extracted core
      - at least 0.84
      - 1.214
-     - 1.192
+     - 1.179
      - 1.220
    * - Rising threshold (V)
      - ``detector``
      - extracted core
      - 1.65 to 1.85
-     - 1.690 to 1.820
-     - 1.661 to 1.794
-     - 1.717 to 1.836
+     - 1.717 to 1.822
+     - 1.690 to 1.800
+     - 1.742 to 1.839
    * - Falling threshold (V)
      - ``detector``
      - extracted core
      - at least 1.40
-     - 1.529 to 1.640
-     - 1.485 to 1.619
-     - 1.532 to 1.634
+     - 1.549 to 1.650
+     - 1.506 to 1.629
+     - 1.549 to 1.641
    * - Hysteresis (V)
      - ``detector``
      - extracted core
      - 0.12 to 0.25
-     - 0.160 to 0.180
-     - 0.159 to 0.188
-     - 0.185 to 0.202
+     - 0.162 to 0.177
+     - 0.165 to 0.183
+     - 0.187 to 0.202
    * - Transitions on a rippled fall
      - ``ripple``
      - extracted core
@@ -166,16 +166,16 @@ libraries.
      - ``decision``
      - extracted core
      - at most 0.3
-     - no value
-     - no value
-     - 2.83
+     - 3.26
+     - 8.43
+     - 2.41
    * - Detector decision, falling (us)
      - ``decision``
      - extracted core
      - at most 0.3
-     - no value
-     - no value
-     - 1.99
+     - 3.34
+     - 9.01
+     - 1.86
    * - LDO phase margin, worst of grid (deg)
      - ``ldo_ac``
      - schematic
@@ -338,28 +338,26 @@ libraries.
 The power-up run (``system`` bench) starts from the operating point with
 ``vstore`` 20 mV below the rising threshold that the same deck measures on an
 idle 1 V/ms ramp, then applies -10 dBm with the 2 MHz clock and a 10 uA rail
-load (120 kohm and 50 pF). The times below count from that start (``signoff
-sim signoff/eucrad.toml system --corner C``, extracted core, other blocks
-schematic). The slow column comes from the system run of the clean-clone CI
-run of commit 8389d58.
+load (120 kohm and 50 pF). The times below count from that start (``system``
+runs of the clean-clone CI run of commit be80f6e, extracted core, other
+blocks schematic).
 
 =================================== ======= ======= =======
 Step                                tt      slow    fast
 =================================== ======= ======= =======
-Measured rising threshold (V)       1.769   1.759   1.787
-``vstore`` passes the threshold     2.66    never   3.28
-``det`` high (us)                   5.20    0.00    5.39
-``rst_n`` released (us)             5.42    0.62    5.55
-``vldo`` past 0.9 V (us)            5.45    0.76    5.57
-``pgood`` high (us)                 9.25    4.25    9.25
-``vldo`` at 10 us (V)               1.214   1.192   1.220
+Measured rising threshold (V)       1.769   1.743   1.786
+``vstore`` passes the threshold     2.65    2.91    3.28
+``det`` high (us)                   4.74    5.31    5.00
+``rst_n`` released (us)             4.96    5.86    5.16
+``vldo`` past 0.9 V (us)            4.99    5.99    5.18
+``pgood`` high (us)                 8.75    9.75    8.75
+``vldo`` at 10 us (V)               1.214   1.179   1.220
 Clock edges, release to ``pgood``   8       8       8
 =================================== ======= ======= =======
 
-At slow the extracted detector trips at once, 20 mV below its idle
-threshold, because RF ripple reaches its divider and its comparator
-glitches at slow (doc/failures.rst, note 25). The plot is drawn by
-scripts/plot_system.py from the tt run.
+The detector decides 2.08, 2.40 and 1.72 us after the crossing (tt, slow,
+fast), so ``pgood`` at slow rises 0.25 us before the 10 us mark. The plot is
+drawn by scripts/plot_system.py from the tt run.
 
 .. image:: system_tt.png
    :width: 600
@@ -399,8 +397,10 @@ in signoff/pending, which CI prints.
 
 - The detector's decision takes microseconds against 0.3 us (``decision``
   rows). Three comparator changes on the schematic did not reach it
-  (doc/failures.rst, note 18), and the extracted wiring slows it further
-  (note 25).
+  (doc/failures.rst, note 18), and the extracted wiring slowed it further
+  (note 25). The re-route of the comparator's nets (note 29) brought it to
+  3.26 and 3.34 us at tt. The follower's dead band at ``x`` sets the time, and
+  a comparator without it is not built yet.
 - The core's LVS in signoff cannot read the isolated p-wells (``isolbox``),
   so ``make layout`` matches the layout without them and the simulated
   netlist adds them back.

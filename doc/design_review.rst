@@ -65,14 +65,14 @@ its figure. Every figure is from the schematic, with the bench and corner named.
      - Random part summed at 2.5 sigma within plus or minus 40 mV, with a
        sigma of ``vref`` of at most 5 mV.
      - ``detector`` with 20 samples at three corners prints ``vref_v``:
-       run at three corners with 20 samples. The thresholds hold their rows, but the sigma of ``vref`` is 9 to 12 mV against the 5 mV of the fix. With the extracted core the rising threshold spans 1.682 to 1.842 V over the three corners and 20 samples, 8 mV inside the row at fast. Open for the reference's mismatch.
+       run at three corners with 20 samples. The thresholds hold their rows, but the sigma of ``vref`` is 9 to 12 mV against the 5 mV of the fix. With the extracted core the rising threshold spans 1.682 to 1.842 V over the three corners and 20 samples, 8 mV inside the row at fast. After the detector's re-route (doc/failures.rst, note 29) it spans 1.690 to 1.839 V, 11 mV inside the row at fast (``detector``, 20 samples a corner, extracted core). Open for the reference's mismatch.
    * - R6
      - major
      - A comparator kept linear by a switched divider needs about 3.6 us to
        swing its output, not 0.3 us.
      - Hysteresis from positive feedback, so the decision regenerates.
      - ``decision`` (own rows ``decision_rise``, ``decision_fall``) and
-       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. With the extracted core the decision slowed to 5.30 and 4.45 us at tt and 4.03 and 2.80 us at fast, because the comparator's nodes carry 25 to 41 fF of wiring against 1 to 3 fF estimated (doc/failures.rst, note 25). With ``ib_det`` doubled to 60 nA it takes 2.83 and 1.99 us at fast, and at tt and slow ``det`` glitches at a trip of the slow ramp, so the deck gives no value. In the extracted power-up run ``det`` rises 2.55 us after the crossing at tt and 2.11 us at fast, and ``pgood`` is high at 9.25 us. In the schematic power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.27 us later (``decision_us``).
+       ``system``'s ``decision_us``: run at tt, slow and fast. The decision takes 2.07, 4.72 and 1.55 us rising and 1.89, 4.42 and 1.14 us falling, against 0.3 us. Three changes to the comparator were tried (doc/failures.rst, note 18) and none came below 1.7 us, so the rows stay open and listed. With the extracted core the decision slowed to 5.30 and 4.45 us at tt and 4.03 and 2.80 us at fast, because the comparator's nodes carry 25 to 41 fF of wiring against 1 to 3 fF estimated (doc/failures.rst, note 25). With ``ib_det`` doubled to 60 nA it takes 2.83 and 1.99 us at fast, and at tt and slow ``det`` glitches at a trip of the slow ramp, so the deck gives no value. In the extracted power-up run ``det`` rises 2.55 us after the crossing at tt and 2.11 us at fast, and ``pgood`` is high at 9.25 us. The re-route of the detector's high-impedance nets (note 29, the fourth recorded attempt) removed the glitch and gives 3.26, 8.43 and 2.41 us rising and 3.34, 9.01 and 1.86 us falling (tt, slow, fast, extracted core), and in the power-up run ``det`` rises 2.08, 2.40 and 1.72 us after the crossing (CI run of commit be80f6e). The follower's dead band at ``x`` sets the time, so the rows stay open. In the schematic power-up run at tt (``system``, reltol 1e-3 for the power-up) ``vstore`` passed the measured threshold 2.31 us after the start and ``det`` rose 1.27 us later (``decision_us``).
    * - R7
      - major
      - With ``det`` already high, nothing held ``rst_n`` low while the rail

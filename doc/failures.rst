@@ -445,3 +445,14 @@ wiring of the six comparator nodes removed, the decision is still 1.61 and
 2.47 us at tt. The rows need a comparator without the follower's dead band
 at ``x``, such as set and reset comparators into a latch. That is not yet
 built, so the decision rows stay open.
+
+30. Sequencer flow broken by the parallel sign-off
+--------------------------------------------------
+
+With the two sign-off runs started side by side by ``make -j2`` in ``make
+check``, the flow bench's ORFS run inherited the parent's job server through
+MAKEFLAGS, ran its floorplan steps out of order and stopped on a missing
+``2_1_floorplan.sdc`` (clean-clone CI run of commit be80f6e). logic/flow/run.sh
+now starts ORFS without MAKEFLAGS, MFLAGS and MAKELEVEL. ``make -j2
+--output-sync=target logic-flow logic-reset`` then gave slack +0.41 ns (slow)
+and +0.14 ns (fast) again. The whole CI was not rerun after this fix.

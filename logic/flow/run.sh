@@ -26,8 +26,11 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# A parent make's job server (make check runs two sign-offs with -j2) would
+# reach ORFS through MAKEFLAGS and run its steps out of order, so ORFS starts
+# as a top-level make.
 start=$(date +%s)
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
         NUM_CORES=$threads > flow.log 2>&1; then
     tail -n 40 flow.log >&2
     fail "ORFS stopped, see $work/flow.log"

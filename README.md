@@ -88,14 +88,14 @@ limit.
 | Match share (%)             | `efficiency`      |                  | 72.2          | 67.5          | 75.1          |
 | Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 20.2          | 18.6          | 16.9          |
 | Stretch: `vstore` at -18 dBm, no load, less the rising threshold (V) | `sensitivity` | stretch, at least 0 | -0.557 | -1.372 | -0.593 |
-| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.214         | 1.192         | 1.220         |
-| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.214         | 1.192         | 1.220         |
-| Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.690 to 1.820 | 1.661 to 1.794 | 1.717 to 1.836 |
-| Falling threshold (V)       | `detector`        | at least 1.40    | 1.529 to 1.640 | 1.485 to 1.619 | 1.532 to 1.634 |
-| Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.160 to 0.180 | 0.159 to 0.188 | 0.185 to 0.202 |
+| Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.214         | 1.179         | 1.220         |
+| Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.214         | 1.179         | 1.220         |
+| Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.717 to 1.822 | 1.690 to 1.800 | 1.742 to 1.839 |
+| Falling threshold (V)       | `detector`        | at least 1.40    | 1.549 to 1.650 | 1.506 to 1.629 | 1.549 to 1.641 |
+| Hysteresis (V)              | `detector`        | 0.12 to 0.25     | 0.162 to 0.177 | 0.165 to 0.183 | 0.187 to 0.202 |
 | Transitions on a rippled fall | `ripple`        | exactly 1        | 1             | 1             | 1             |
-| Detector decision, rising (us) | `decision`     | at most 0.3      | no value      | no value      | 2.83          |
-| Detector decision, falling (us) | `decision`    | at most 0.3      | no value      | no value      | 1.99          |
+| Detector decision, rising (us) | `decision`     | at most 0.3      | 3.26          | 8.43          | 2.41          |
+| Detector decision, falling (us) | `decision`    | at most 0.3      | 3.34          | 9.01          | 1.86          |
 | LDO phase margin, worst of grid (deg) | `ldo_ac` | at least 45     | 57.6          | 63.5          | 51.8          |
 | LDO enable to 0.9 V (us)    | `ldo_enable`      | at most 1.0      | 0.23          | 0.32          | 0.35          |
 | Reference within 2% at `vstore` (V) | `refstart` | at most 1.40    | 1.264         | 1.314         | 1.173         |
@@ -119,9 +119,8 @@ limit.
 | Routing violations of the sequencer (count) | `logic_flow` | 0         | 0             |               |               |
 | Worst slack, slow and fast kit corners, 5% derate (ns) | `logic_flow` | at least 0 | |  0.41         | 0.14          |
 
-The decision bench gives no value at tt and slow, because `det` glitches at
-a trip of its slow ramp and the deck takes the glitch for the timed edge
-(doc/failures.rst, note 25).
+The decision rows stay open after the detector's re-route (doc/failures.rst,
+note 29), which removed the glitch that gave no value at tt and slow before.
 
 The model row compares the model's steady `vstore` with a held-voltage
 search on the extracted core and schematic blocks at the same corner
@@ -133,31 +132,29 @@ ORFS and times the routed block with the kit's slow (1.08 V, 125 C) and fast
 The typical power-up run (`make sim`, extracted core, tt) passes the rising
 threshold, decides and releases at the times below.
 
-The power-up figures come from `signoff sim signoff/eucrad.toml system
---corner C` with the extracted core and the other blocks schematic, one run
-a corner. Times count from the start, 20 mV below the threshold that the same
-deck measures on an idle 1 V/ms ramp.
+The power-up figures come from the `system` runs of the clean-clone CI run of
+commit be80f6e, with the extracted core and the other blocks schematic, one
+run a corner. Times count from the start, 20 mV below the threshold that the
+same deck measures on an idle 1 V/ms ramp.
 
 | Step                                  | tt      | slow    | fast    |
 |---------------------------------------|---------|---------|---------|
-| Measured rising threshold (V)         | 1.769   | 1.759   | 1.787   |
-| `vstore` passes the threshold (us)    | 2.66    | never   | 3.28    |
-| `det` high (us)                       | 5.20    | 0.00    | 5.39    |
-| `rst_n` released, 0.6 V (us)          | 5.42    | 0.62    | 5.55    |
-| `vldo` past 0.9 V (us)                | 5.45    | 0.76    | 5.57    |
-| `pgood` high (us)                     | 9.25    | 4.25    | 9.25    |
-| `vldo` at 10 us (V)                   | 1.214   | 1.192   | 1.220   |
+| Measured rising threshold (V)         | 1.769   | 1.743   | 1.786   |
+| `vstore` passes the threshold (us)    | 2.65    | 2.91    | 3.28    |
+| `det` high (us)                       | 4.74    | 5.31    | 5.00    |
+| `rst_n` released, 0.6 V (us)          | 4.96    | 5.86    | 5.16    |
+| `vldo` past 0.9 V (us)                | 4.99    | 5.99    | 5.18    |
+| `pgood` high (us)                     | 8.75    | 9.75    | 8.75    |
+| `vldo` at 10 us (V)                   | 1.214   | 1.179   | 1.220   |
 | Clock edges from release to `pgood`   | 8       | 8       | 8       |
 
-At slow the detector rose 4 ns after the start, with `vstore` at 1.740 V,
-below the threshold measured on the idle ramp, because the RF ripple on
-`vstore` reaches the divider and the extracted detector glitches at slow
-(doc/failures.rst, note 25). The decision took 2.55 us at tt and 2.11 us at
-fast. The slow column comes from the system run of the clean-clone CI run of
-commit 8389d58 (extracted core), with `ib_det` at 60 nA. While the rail
-passes about 0.4 V, `pgood` shows a 0.3 V spike before the flip-flops' reset
-takes hold (doc/system_tt.png). The power-up part of the run uses a relative
-tolerance of 1e-3 to fit CI (doc/design_review.rst, section 2).
+The decision took 2.08, 2.40 and 1.72 us after the crossing (tt, slow, fast).
+Since the detector's re-route (doc/failures.rst, note 29), `det` no longer
+rises early at slow, so the slow power-up now ends with `pgood` 0.25 us
+before the 10 us mark. While the rail passes about 0.4 V, `pgood` shows a
+0.3 V spike before the flip-flops' reset takes hold (doc/system_tt.png). The
+power-up part of the run uses a relative tolerance of 1e-3 to fit CI
+(doc/design_review.rst, section 2).
 
 The plot below is drawn by scripts/plot_system.py from the tt run.
 
