@@ -357,7 +357,8 @@ Clock edges, release to ``pgood``   8       8       8
 
 The detector decides 2.08, 2.40 and 1.72 us after the crossing (tt, slow,
 fast), so ``pgood`` at slow rises 0.25 us before the 10 us mark. The plot is
-drawn by scripts/plot_system.py from the tt run.
+drawn by scripts/plot_system.py from the tt run made before the detector's
+re-route (``pgood`` at 9.25 us), and was not redrawn since.
 
 .. image:: system_tt.png
    :width: 600

@@ -156,7 +156,8 @@ before the 10 us mark. While the rail passes about 0.4 V, `pgood` shows a
 power-up part of the run uses a relative tolerance of 1e-3 to fit CI
 (doc/design_review.rst, section 2).
 
-The plot below is drawn by scripts/plot_system.py from the tt run.
+The plot below is drawn by scripts/plot_system.py from the tt run made before
+the detector's re-route (`pgood` at 9.25 us); it was not redrawn since.
 
 ![Power-up at tt](doc/system_tt.png)
 
