@@ -154,20 +154,20 @@ def line_fit(x, y):
     return slope, mean_y - slope * mean_x
 
 
-def clamp_fit(sweep, voltage, current, knee_current, span):
-    """Knee voltage and conductance of the clamp on a rising sweep.
+def clamp_fit(time, voltage, current, knee_current, span):
+    """Knee voltage and conductance of the clamp on a rising ramp.
 
     The knee is vstore where the current first passes knee_current, and the
     conductance is taken from there to span volts above it. Both are found in
-    the order of the sweep (the source's value or time), because the current
-    can jump by decades at the knee while a source resistance pulls vstore back.
+    time order, because the current can jump by decades at the knee while a
+    source resistance pulls vstore back.
     """
     if not span > 0:
         raise MeasureError("clamp span must be positive")
-    at_knee = crossing(sweep, current, knee_current, "rise")
-    knee = value_at(sweep, voltage, at_knee)
-    at_top = crossing(sweep, voltage, knee + span, "rise", start=at_knee)
-    top_current = value_at(sweep, current, at_top)
+    t_knee = crossing(time, current, knee_current, "rise")
+    knee = value_at(time, voltage, t_knee)
+    t_top = crossing(time, voltage, knee + span, "rise", start=t_knee)
+    top_current = value_at(time, current, t_top)
     if not top_current > knee_current:
         raise MeasureError(f"clamp current falls from the knee ({top_current:.4g} A at {span:g} V above)")
     return knee, (top_current - knee_current) / span
