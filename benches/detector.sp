@@ -45,7 +45,10 @@ xcw_detb det_b   0  cparasitic  c=15f
 .control
 set num_threads=1
 save v(vstore) v(det) v(vref)
-tran 0.1u 1190u 0 0.2u
+
+* A 0.5 us step is 0.5 mV of the ramp. At 1 us one typical sample stopped with
+* 'timestep too small' in a p-well junction at the rising trip.
+tran 0.1u 1190u 0 0.5u
 
 * thresholds where det crosses half of vstore
 let det_rel = v(det)/v(vstore)
