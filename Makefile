@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 SHELL       := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all netlist sim bench check logic-test logic-reset logic-bench logic-params logic-flow model model-test signoff signoff-core crossings \
+.PHONY: all netlist sim bench check logic-test logic-reset logic-bench logic-params logic-flow model model-test signoff signoff-core crossings ci-time ci-time-test \
         sweep sweep-test layout layout-plot clean
 
 all: netlist
@@ -161,6 +161,13 @@ model-test:
 sweep-test:
 	$(PYTHON) -m unittest discover -s tests/sweep -v
 
+ci-time-test:
+	$(PYTHON) -m unittest discover -s tests/ci_time -v
+
+# time of every simulation of the last make check, a bench and corner a row
+ci-time:
+	$(PYTHON) scripts/ci_time.py build/signoff/eucrad build/signoff/core
+
 signoff: netlist layout
 	signoff run $(CONFIG)
 
@@ -170,7 +177,7 @@ signoff: netlist layout
 signoff-core: netlist layout
 	signoff run -j 2 signoff/core.toml
 
-check: netlist layout logic-test model-test sweep-test
+check: netlist layout logic-test model-test sweep-test ci-time-test
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff signoff-core
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending

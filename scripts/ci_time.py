@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 # usage: ci_time.py FOLDER [FOLDER ...]
 #
-# signoff writes the command line of every simulation before it starts it
-# (run.log.cmd) and its log while it runs (run.log), so the time between the
-# two files' last changes is the run's wall time. Each run takes one core, so
+# signoff writes the command line of every run before it starts it (run.log.cmd
+# for a deck, command.log.cmd for a command bench) and its log while it runs,
+# so the time between the two files' last changes is the run's wall time. Each run takes one core, so
 # the sum over runs is the CPU time of the simulations. Runs under a folder
 # named faults count apart, under the fault's own name.
 
@@ -32,10 +32,11 @@ def corner_of(point):
 def runs(folder):
     """(group, bench, corner, seconds) for every finished run under folder."""
     found = []
-    for command in sorted(Path(folder).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = [*Path(folder).rglob("run.log.cmd"), *Path(folder).rglob("command.log.cmd")]
+    for command in sorted(commands):
+        log = command.with_name(command.name[:-len(".cmd")])
         if not log.is_file():
-            raise TimeError(f"{command} has no run.log beside it")
+            raise TimeError(f"{command} has no {log.name} beside it")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise TimeError(f"{log} is older than its command line")

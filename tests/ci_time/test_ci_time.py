@@ -13,10 +13,10 @@ import ci_time  # noqa: E402
 from ci_time import TimeError  # noqa: E402
 
 
-def make_run(root, relative, seconds, start=1000.0):
+def make_run(root, relative, seconds, start=1000.0, name="run.log"):
     folder = Path(root, relative)
     folder.mkdir(parents=True)
-    command, log = folder / "run.log.cmd", folder / "run.log"
+    command, log = folder / f"{name}.cmd", folder / name
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(command, (start, start))
@@ -62,6 +62,11 @@ class Table(unittest.TestCase):
         make_run(self.root, "spec/a/tt", 120)
         make_run(self.root, "spec/b/fast", 240)
         self.assertIn("6.0", ci_time.render(ci_time.table(ci_time.runs(self.root))).splitlines()[-1])
+
+    def test_command_bench(self):
+        make_run(self.root, "spec/model/slow", 450, name="command.log")
+        rows = ci_time.table(ci_time.runs(self.root))
+        self.assertAlmostEqual(rows[0][3]["slow"], 7.5)
 
     def test_missing_log_fails(self):
         make_run(self.root, "spec/a/tt", 120)
