@@ -13,7 +13,7 @@ EUCRAD core efficiency at -10 dBm into 80 kohm
 .param rstore  = 80k
 .param vtrial  = 1.6
 .param vop     = {min(vtrial, 1.5)}
-.param chord   = {vdd < 1.6 ? 16.0 : (vdd > 2.0 ? 31.0 : 22.5)}
+.param chord   = {vdd < 1.6 ? 22.7 : (vdd > 2.0 ? 31.0 : 22.5)}
 
 * chord slope of the net current from 1.73 V to the steady point (uA/V)
 * The corners differ in vdd, which this deck does not use otherwise, so vdd
@@ -82,9 +82,10 @@ save i(vhold) i(vin) v(rf) v(det)
 * start far from any state the macro can reach.
 
 * The search stops once the net current is within 0.1 uA, and gives up after
-* six trials. At the shallowest chord slope (16 uA/V, slow) that residual is
-* 6 mV of vstore and 0.25 points of efficiency. A search that ends outside it
-* prints no efficiency.
+* six trials. Near the slow steady point the net current fell by 16 uA/V, the
+* shallowest slope met at the three corners, so that residual is at most 6 mV
+* of vstore and 0.25 points of efficiency. A search that ends outside it prints
+* no efficiency.
 
 let chord_a_v = 1e-6*@vchord[dc]
 set slope     = $&chord_a_v
