@@ -9,6 +9,12 @@ EUCRAD sensitivity at -18 dBm
 
 .param pin_dbm = -18
 .param vtrial  = 1.6
+.param guess   = {vdd < 1.6 ? 0.378 : (vdd > 2.0 ? 1.157 : 1.150)}
+
+* steady point of the corner as last found (V)
+* The corners differ in vdd, which this deck does not use otherwise, so vdd
+* selects the corner's first trial (1.4 V slow, 1.8 V tt, 2.2 V fast).
+vguess   guess 0  {guess}
 
 * source and match
 xsource  src gnd  rf_source  pin_dbm={pin_dbm}
@@ -51,25 +57,42 @@ save i(vhold)
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* Trials 1 and 2 bracket the root, the rest are secant steps (Illinois form
-* while bracketed). i(vhold) is the net current into vstore. Trials stay within
-* 0.3 to 3.0 V.
+* Trial 1 is held at the corner's steady point as last found, trial 2 is a
+* Newton step from it along a slope of 40 uA/V, and the rest are secant steps
+* (Illinois form while bracketed). i(vhold) is the net current into vstore.
+* Trials stay within 0.3 to 3.0 V.
 
-set va = 0.6
-set vb = 1.2
+* At tt the net current fell by 0.4 uA between 1.1497 and 1.1513 V, so the
+* search stops either once that current is within 30 nA or once a sign change
+* is held within 10 mV, and gives up after five trials. The margin is then known
+* to 10 mV, against a distance of about 0.6 V to the row's limit. The assumed
+* slope is that of the step, so that trial 2 lands a few mV away.
+
+let guess_v   = @vguess[dc]
+set guess     = $&guess_v
+set slope     = 40e-6
+set residual  = 30e-9
+set window    = 10e-3
+set va = $guess
+set vb = $guess
 set fa = 0
 set fb = 0
-set bracket = 0
-set count = 0
-repeat 4
+set vp = $guess
+set fp = 0
+set bracket   = 0
+set converged = 0
+set count     = 0
+repeat 5
   if $count = 0
-    set vt = $va
+    set vt = $guess
   end
   if $count = 1
-    set vt = $vb
+    let vnext = ($va) + ($fa)/($slope)
   end
   if $count > 1
     let vnext = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
+  end
+  if $count > 0
     if vnext < 0.3
       let vnext = 0.3
     end
@@ -84,11 +107,15 @@ repeat 4
   tran 20p 300n 0 20p
   meas tran inet avg i(vhold) from=200n to=300n
   set ft = $&inet
+  let number = $count + 1
+  echo "trial $&number at $vt V: net current $ft A"
 
   if $count = 0
+    set va = $vt
     set fa = $ft
   end
   if $count = 1
+    set vb = $vt
     set fb = $ft
     let sign = ($fa)*($fb)
     if sign < 0
@@ -109,24 +136,58 @@ repeat 4
       set va = $vb
       set fa = $fb
     end
+    if sign < 0
+      set bracket = 1
+    end
     set vb = $vt
     set fb = $ft
   end
   let next = $count + 1
   set count = $&next
+
+  let size = abs($ft)
+  if size < $residual
+    set converged = 1
+    break
+  end
+  if $bracket = 1
+    let width = abs(($vb) - ($va))
+    if width < $window
+      set converged = 2
+      break
+    end
+  end
+  set vp = $vt
+  set fp = $ft
 end
 
 * ------------------------------------------------------------------------------
 * Margin
 * ------------------------------------------------------------------------------
-* The margin is taken against the nominal rising threshold of 1.75 V, since the
-* detector's own threshold is measured by its own testbench.
+* A search that ends on its residual takes the Newton step along the assumed
+* slope after its first trial and the secant root through its last two trials
+* after more, and one that ends on its window takes the secant root through the
+* sign change. The margin is
+* taken against the nominal rising threshold of 1.75 V, since the detector's
+* own threshold is measured by its own testbench.
 
-let vroot    = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
-let vstore_v = vroot
-let margin_v = vroot - 1.75
-echo "vstore_v = $&vstore_v"
-echo "margin_v = $&margin_v"
+echo "trials = $count"
+if $converged > 0
+  if $count = 1
+    let vroot = ($vt) + ($ft)/($slope)
+  else
+    let vroot = ($vt) - ($ft)*(($vt) - ($vp))/(($ft) - ($fp) + 1e-15)
+  end
+  if $converged = 2
+    let vroot = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
+  end
+  let vstore_v = vroot
+  let margin_v = vroot - 1.75
+  echo "vstore_v = $&vstore_v"
+  echo "margin_v = $&margin_v"
+else
+  echo "search ended outside its residual after $count trials, no margin"
+end
 .endc
 
 .end
