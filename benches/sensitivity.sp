@@ -9,7 +9,7 @@ EUCRAD sensitivity at -18 dBm
 
 .param pin_dbm = -18
 .param vtrial  = 1.6
-.param guess   = {vdd < 1.6 ? 0.378 : (vdd > 2.0 ? 1.157 : 1.150)}
+.param guess   = {vdd < 1.6 ? 0.378 : (vdd > 2.0 ? 1.103 : 1.150)}
 
 * steady point of the corner as last found (V)
 * The corners differ in vdd, which this deck does not use otherwise, so vdd
