@@ -11,6 +11,7 @@ BENCH   ?= system
 CORNER  ?= tt
 PYTHON  ?= python3
 CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_VERILOG := $(CELLS)/verilog
 
 export TMPDIR := /tmp
 
@@ -26,10 +27,29 @@ all: netlist
 # Sequencer netlist from source
 # ------------------------------------------------------------------------------
 
-netlist: build/logic/sequencer.spice
+netlist: build/logic/sequencer.spice build/logic/sequencer_cosim.vvp
 
 build/logic/sequencer.spice: logic/sequencer.sv logic/synth.tcl
 	yosys -q -c logic/synth.tcl
+
+# Co-simulation image of the synthesised sequencer (build/logic/sequencer.v,
+# written by the same yosys run) for ngspice's d_cosim with simulation="ivlng",
+# which benches/sequencer_cosim.sp loads. Icarus can't compile the kit's whole
+# Verilog library, so the models of just the kit cells that sequencer.v uses
+# are cut out of it. The cells' file comes first, so that its timescale also
+# holds for the netlist, which has none.
+build/logic/sequencer_cells.v: build/logic/sequencer.spice $(KIT_VERILOG)/sg13g2_stdcell.v
+	cells=$$(grep -oE '^ *sg13g2_[a-z0-9_]+ ' build/logic/sequencer.v | sort -u); \
+	test -n "$$cells"; \
+	{ echo '`timescale 1ns/10ps'; \
+	  for cell in $$cells; do \
+	    awk -v cell=$$cell '$$1 == "module" && $$2 == cell {keep = 1} keep {print} keep && /^endmodule/ {keep = 0}' \
+	        $(KIT_VERILOG)/sg13g2_stdcell.v; \
+	  done; } > $@; \
+	for cell in $$cells; do grep -q "^module $$cell " $@ || { echo "no Verilog model of $$cell" >&2; rm -f $@; exit 1; }; done
+
+build/logic/sequencer_cosim.vvp: build/logic/sequencer_cells.v build/logic/sequencer.spice
+	iverilog -g2012 -s sequencer -o $@ $(KIT_VERILOG)/sg13g2_udp.v $< build/logic/sequencer.v
 
 # ------------------------------------------------------------------------------
 # Typical power-up run
@@ -93,8 +113,6 @@ bench: netlist layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-
-KIT_VERILOG := $(CELLS)/verilog
 
 # Icarus can't compile the kit's whole Verilog library, so the clock gate's
 # model alone is cut out of it at build time.

@@ -2,8 +2,14 @@
 * eucrad.spice    EUCRAD top level, blocks joined
 * ------------------------------------------------------------------------------
 
-.subckt eucrad rf vstore vldo clk pgood gnd
-*.pininfo rf:I vstore:B vldo:O clk:I pgood:O gnd:B
+* eucrad_power holds every block but the sequencer, with the reset that the
+* level shifter gives the sequencer as a port, so that a bench can place the
+* macro with the sequencer's logic run by co-simulation
+* (benches/sequencer_cosim.sp). eucrad, the product's top level, is
+* eucrad_power with the kit-cell sequencer.
+
+.subckt eucrad_power rf vstore vldo rst_n gnd
+*.pininfo rf:I vstore:B vldo:O rst_n:O gnd:B
 
 * storage domain
 xcore       rf vstore vstore vref ib_det ref_ok det det_b gnd  core
@@ -13,7 +19,6 @@ xldo        vstore det vref ib_ldo vldo gnd           ldo
 
 * rail domain
 xshifter    det det_b ib_ls vldo rst_n gnd            level_shifter
-xsequencer  clk rst_n pgood vldo gnd                  sequencer
 
 * wire loads
 * Estimates for routing between blocks, about 0.2 fF/um over 50 to 150 um.
@@ -25,4 +30,10 @@ xwrst       rst_n  gnd  cparasitic  c=10f
 xwvstore    vstore gnd  cparasitic  c=60f
 xwvldo      vldo   gnd  cparasitic  c=40f
 
+.ends eucrad_power
+
+.subckt eucrad rf vstore vldo clk pgood gnd
+*.pininfo rf:I vstore:B vldo:O clk:I pgood:O gnd:B
+xpower      rf vstore vldo rst_n gnd                  eucrad_power
+xsequencer  clk rst_n pgood vldo gnd                  sequencer
 .ends eucrad
