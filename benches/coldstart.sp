@@ -6,6 +6,7 @@ EUCRAD cold start from 0 V at -10 dBm
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/eucrad.spice
+.include $ROOT/benches/sequencer_cosim.sp
 
 .param pin_dbm  = -10
 .param rf_on    = 0
@@ -39,13 +40,21 @@ cload    vldo 0  50p
 vclk     clk 0  0
 
 * device under test and the RF pad, which lies outside the drawn core
-xdut     rf vstore vldo clk pgood gnd  eucrad
+* The macro without its sequencer, which stands in by co-simulation behind a
+* kit buffer on the rail (benches/sequencer_cosim.sp). With the clock held low
+* the logic stays in reset in every run, so it is left out (seq_cosim = 0;
+* Icarus could serve one run of the deck only) and the buffer holds pgood low.
+.param seq_cosim = 0
+xdut     rf vstore vldo rst_n gnd  eucrad_power
+xseq     clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad    rf gnd  cparasitic  c=60f
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
+* keep trtol at 7 with the XSPICE bridges in the circuit (ngspice cuts it to 1)
+set xtrtol=7
 save v(vstore) v(xdut.det) v(xdut.ref_ok) v(xdut.vref) i(vmeter)
 
 * ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ EUCRAD sensitivity at -18 dBm
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/eucrad.spice
+.include $ROOT/benches/sequencer_cosim.sp
 
 .param pin_dbm = -18
 .param vtrial  = 1.6
@@ -34,18 +35,26 @@ vhold    vstore 0  {vtrial}
 vclk     clk 0  0
 
 * device under test and the RF pad, which lies outside the drawn core
-xdut     rf vstore vldo clk pgood gnd  eucrad
+* The macro without its sequencer, which stands in by co-simulation behind a
+* kit buffer on the rail (benches/sequencer_cosim.sp). With the clock held low
+* the logic stays in reset in every run, so it is left out (seq_cosim = 0;
+* Icarus could serve one run of the deck only) and the buffer holds pgood low.
+.param seq_cosim = 0
+xdut     rf vstore vldo rst_n gnd  eucrad_power
+xseq     clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad    rf gnd  cparasitic  c=60f
 
 * detector from power-up
 * Every trial starts with the detector low. It rises within the trial only if
 * the held vstore passes the rising threshold, and the LDO current then counts.
-.ic v(xdut.det)=0 v(vldo)=0 v(xdut.rst_n)=0
+.ic v(xdut.det)=0 v(vldo)=0 v(rst_n)=0
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
+* keep trtol at 7 with the XSPICE bridges in the circuit (ngspice cuts it to 1)
+set xtrtol=7
 save i(vhold)
 
 * ------------------------------------------------------------------------------

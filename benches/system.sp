@@ -6,6 +6,7 @@ EUCRAD whole-circuit power-up at -10 dBm
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/eucrad.spice
+.include $ROOT/benches/sequencer_cosim.sp
 
 .param pin_dbm  = -10
 .param rf_on    = 0
@@ -13,6 +14,7 @@ EUCRAD whole-circuit power-up at -10 dBm
 .param clk_amp  = {vrail*clk_on}
 .param vstart   = 1.60
 .param rramp    = 1k
+.param seq_cosim = 0
 
 * RF source and off-chip match
 xsource  rf gnd  rf_source  pin_dbm={pin_dbm}  enable={rf_on}
@@ -38,17 +40,24 @@ vclk     clk_src 0  pulse(0 {clk_amp} 250n 5n 5n 245n 500n)
 rclk     clk_src clk  1k
 
 * device under test and the RF pad, which lies outside the drawn core
-xdut     rf vstore vldo clk pgood gnd  eucrad
+* The macro without its sequencer, whose logic runs by co-simulation behind a
+* kit buffer on the rail (benches/sequencer_cosim.sp); sequencer_tran and
+* quiescent keep the kit-cell sequencer.
+xdut     rf vstore vldo rst_n gnd  eucrad_power
+xseq     clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad    rf gnd  cparasitic  c=60f
 
 * detector state below the threshold
-.ic v(vstore)={vstart} v(xdut.det)=0 v(xdut.det_b)={vstart} v(vldo)=0 v(xdut.rst_n)=0
+.ic v(vstore)={vstart} v(xdut.det)=0 v(xdut.det_b)={vstart} v(vldo)=0 v(rst_n)=0
 
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
-save v(vstore) v(vldo) v(pgood) v(clk) v(xdut.det) v(xdut.rst_n)
+* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 unless
+* xtrtol is set; keep the time-step control of the kit-cell runs.
+set xtrtol=7
+save v(vstore) v(vldo) v(pgood) v(clk) v(xdut.det) v(rst_n)
 
 * rising threshold: RF idle, clock stopped, 1 V/ms ramp through 1 kohm as in
 * the detector bench
@@ -66,6 +75,8 @@ alterparam vstart = $&vstart_v
 * current about 10% low, which makes the timeline late, not early.
 alterparam rf_on = 1
 alterparam clk_on = 1
+* the sequencer's logic, which Icarus runs once per process, in this run alone
+alterparam seq_cosim = 1
 reset
 option reltol=1e-3
 
@@ -90,8 +101,16 @@ meas tran decision_s  trig v(vstore) val=$vrise rise=1 targ v(xdut.det) val=0.9 
 meas tran vstore_det_v find v(vstore) when v(xdut.det)=0.9 rise=1
 meas tran t_det       when v(xdut.det)=0.9 rise=1
 meas tran t_vldo09    when v(vldo)=0.9 rise=1
-meas tran t_release   when v(xdut.rst_n)=0.6 rise=1
+meas tran t_release   when v(rst_n)=0.6 rise=1
 meas tran t_pgood     when v(pgood)=0.6 rise=1
+
+* R24: highest pgood before the release of rst_n, and the rail's climb from
+* 0.9 V to the bottom of its window
+meas tran pgood_pre_release_v max v(pgood) from=0 to=$&t_release
+meas tran t_vldo112   when v(vldo)=1.12 rise=1
+let t_vldo_0912_us = (t_vldo112 - t_vldo09)*1e6
+echo "pgood_pre_release_v = $&pgood_pre_release_v"
+echo "t_vldo_0912_us = $&t_vldo_0912_us"
 
 let t_det_us       = t_det*1e6
 let t_vldo09_us    = t_vldo09*1e6
