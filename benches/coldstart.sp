@@ -63,7 +63,9 @@ save v(vstore) v(xdut.det) v(xdut.ref_ok) v(xdut.vref) i(vmeter)
 * RF idle, 10 V/ms from 0 V through 1 kohm, so the reference starts on the
 * way, then 1 V/ms through the threshold as in the detector bench.
 
-tran 20n 600u 0 50n uic
+* A 200 ns step gave the same threshold as 50 ns at tt (1.76871 V) in a third
+* of the time.
+tran 20n 600u 0 200n uic
 meas tran vrise_v find v(vstore) when v(xdut.det)=0.9 rise=1
 let vtop_v = vrise_v - 0.05
 echo "vrise_v = $&vrise_v"
