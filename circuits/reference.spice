@@ -64,10 +64,10 @@ xmn_out    vref  vref  step2  gnd    sg13_hv_nmos w=1u   l=8u
 
 xmp_kick_ref  vref    kick_g  vstore vstore sg13_hv_pmos w=0.3u l=10u
 xmp_kick_core g       kick_g  vstore vstore sg13_hv_pmos w=0.3u l=10u
-xmp_kick_inv  kick_on kick_g  vstore vstore sg13_hv_pmos w=0.5u l=1u
+xmp_kick_inv  kick_on kick_g  vstore vstore sg13_hv_pmos w=0.5u l=1u      $ inverter, no static current
 xmn_kick_inv  kick_on kick_g  gnd    gnd    sg13_hv_nmos w=0.5u l=1u
-xmn_kick_pg   pg      kick_on gnd    gnd    sg13_hv_nmos w=0.3u l=20u     $ long, the core still holds at l=30u only at tt
-xmp_arm       kick_g  ok_raw  vstore vstore sg13_hv_pmos w=0.5u l=4u
+xmn_kick_pg   pg      kick_on gnd    gnd    sg13_hv_nmos w=0.3u l=20u     $ at l=30u the core fell back at fast
+xmp_arm       kick_g  ok_raw  vstore vstore sg13_hv_pmos w=0.5u l=4u      $ ends the kick within about 1 us
 xmn_rearm     kick_g  ok_raw  gnd    gnd    sg13_hv_nmos w=0.5u l=4u      $ long, little leakage while valid
 xc_kick       kick_g  gnd     cap_cmim w=10u l=10u                        $ 0.15 pF
 
