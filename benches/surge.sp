@@ -142,6 +142,12 @@ alterparam ilow  = $ilow
 alterparam imid  = $imid
 alterparam ihigh = $ihigh
 reset
+
+* With the RF idle, the isolated p-well junctions of rectifier stage 2 float
+* at picoamperes, and at slow and fast the transient stopped there with
+* 'timestep too small'. A 1 Tohm shunt on every node holds them, drawing
+* under 3 pA from vstore.
+option rshunt=1e12
 save v(vstore) v(vldo) v(pgood) v(xdut.vref) v(xdut.ref_ok) v(xdut.det)
 tran 10n 70u 0 20n uic
 
