@@ -6,6 +6,7 @@ EUCRAD brown-out and re-rise at -10 dBm
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/eucrad.spice
+.include $ROOT/benches/sequencer_cosim.sp
 
 * The deck first holds vstore at two levels with the core alone at -10 dBm
 * and measures the current that the core delivers, as surge.sp does at 0 dBm.
@@ -18,6 +19,7 @@ EUCRAD brown-out and re-rise at -10 dBm
 * detector's own draw (under 0.1 uA) is counted twice.
 
 .param phase    = 0
+.param seq_cosim = 1
 .param pin_dbm  = -10
 .param vtrial   = 1.2
 .param vlow     = 1.0
@@ -89,7 +91,11 @@ bclock       clk_src 0  v = v(clk_pulse)*v(clk_gate)
 rclk         clk_src clk  1k
 
 * device under test
-xdut         rf vstore vldo clk pgood gnd  eucrad
+* The sequencer's logic runs by co-simulation behind a kit buffer on the rail
+* (benches/sequencer_cosim.sp). Only this run places it, so Icarus serves the
+* deck's one run of the logic.
+xdut         rf vstore vldo rst_n gnd  eucrad_power
+xseq         clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad        rf gnd  cparasitic  c=60f
 
 * loads, 10 uA on the rail
@@ -102,6 +108,8 @@ cload        vldo 0  50p
 
 .control
 set num_threads=1
+* keep trtol at 7 with the XSPICE bridges in the circuit (ngspice cuts it to 1)
+set xtrtol=7
 
 * ------------------------------------------------------------------------------
 * Core current at two held levels

@@ -6,6 +6,7 @@ EUCRAD strong cold start from 0 V at 0 dBm
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/eucrad.spice
+.include $ROOT/benches/sequencer_cosim.sp
 
 * A transient of the macro from 0 V with the RF on would need some 30 us of
 * 900 MHz steps. The deck therefore holds vstore at three levels with the core
@@ -17,6 +18,7 @@ EUCRAD strong cold start from 0 V at 0 dBm
 * 150 uA.
 
 .param phase    = 0
+.param seq_cosim = 1
 .param pin_dbm  = 0
 .param vtrial   = 1.2
 .param vlow     = 1.0
@@ -81,7 +83,11 @@ vclk         clk_src 0  pulse(0 {vrail} 250n 5n 5n 245n 500n)
 rclk         clk_src clk  1k
 
 * device under test
-xdut         rf vstore vldo clk pgood gnd  eucrad
+* The sequencer's logic runs by co-simulation behind a kit buffer on the rail
+* (benches/sequencer_cosim.sp). Only this run places it, so Icarus serves the
+* deck's one run of the logic.
+xdut         rf vstore vldo rst_n gnd  eucrad_power
+xseq         clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad        rf gnd  cparasitic  c=60f
 
 * loads, 10 uA on the rail
@@ -94,6 +100,8 @@ cload        vldo 0  50p
 
 .control
 set num_threads=1
+* keep trtol at 7 with the XSPICE bridges in the circuit (ngspice cuts it to 1)
+set xtrtol=7
 
 * ------------------------------------------------------------------------------
 * Core current at three held levels
