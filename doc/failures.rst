@@ -456,3 +456,56 @@ MAKEFLAGS, ran its floorplan steps out of order and stopped on a missing
 now starts ORFS without MAKEFLAGS, MFLAGS and MAKELEVEL. ``make -j2
 --output-sync=target logic-flow logic-reset`` then gave slack +0.41 ns (slow)
 and +0.14 ns (fast) again. The whole CI was not rerun after this fix.
+
+31. Co-simulated sequencer gone after a reset
+---------------------------------------------
+
+The sequencer's gate netlist runs in Icarus through ngspice's d_cosim in the
+macro benches that do not test its transistors. A second ``tran`` after
+``reset`` printed "This VVP simulation has already run and can not be
+reused", the bridges lost their ports, and ``pgood`` never rose. Icarus's
+engine starts once per ngspice process. benches/sequencer_cosim.sp therefore
+places the logic only where the deck's ``seq_cosim`` is 1, which each deck
+sets for the one run that needs the logic. The XSPICE bridges also made
+ngspice cut the transient tolerance ``trtol`` to 1 for the whole circuit, so
+every such deck sets ``xtrtol=7`` to keep the analog step control as before.
+
+32. Level shifter bench at a coarser step
+-----------------------------------------
+
+A maximum step of 100 ns instead of 20 ns took the level shifter bench from
+13.4 to 8.3 s a run and left the typical nominal run within 0.1 mV, but it
+moved the release on the 0.3 V/us ramp of fast sample 2 from 0.772 to
+0.743 V, because one step spans 30 mV of that ramp. The bench stays at 20 ns.
+
+33. Detector bench at a 1 us step
+---------------------------------
+
+A maximum step of 1 us cut the detector bench from 10 to 4 s a run with the
+thresholds within 0.03 mV, but typical sample 19 stopped with 'timestep too
+small' in an isolated p-well junction at the rising trip. At 0.5 us every
+sample at tt, slow and fast converged, and the 20 typical samples moved by at
+most 0.035 mV.
+
+34. Sensitivity search without a figure
+---------------------------------------
+
+The first shortened sensitivity search stopped only on a residual of net
+current. At tt the net current steps by about 0.4 uA between 1.1497 and
+1.1500 V, so no trial met the residual, all five trials ran and the bench
+printed no margin. The search now also stops once a sign change is held
+within 10 mV, which is ample against the 0.6 V between the figure and its
+limit. The earlier four-trial search had never met its residual there either
+and printed a secant guess across the step.
+
+35. Start-up kick ended on the valid flag alone
+-----------------------------------------------
+
+With the kick ended as soon as ``ok_raw`` reported the reference valid, the
+core fell back into a low-current state with ``vref`` at 0.3 to 0.5 V, which
+``ok_raw`` still read as valid, because it compares ``vref`` with a unit
+current taken from the same core. ``pg``, which carries the gates of every
+mirror, is pulled down by the core current only over tens of microseconds.
+A third injector (``xmn_kick_pg``) now pulls ``pg`` down during the kick, so
+the core runs fully when the kick ends. It is 20 um long, because at 30 or
+40 um the core fell back into the low state at fast.
