@@ -509,3 +509,11 @@ mirror, is pulled down by the core current only over tens of microseconds.
 A third injector (``xmn_kick_pg``) now pulls ``pg`` down during the kick, so
 the core runs fully when the kick ends. It is 20 um long, because at 30 or
 40 um the core fell back into the low state at fast.
+
+36. Power-up at a 100 ps step
+-----------------------------
+
+The power-up part of ``system`` at a maximum step of 100 ps instead of 50 ps
+took 13.9 instead of 15.6 minutes at tt, but read the charging current low
+enough that ``det`` rose at 7.01 instead of 4.74 us and ``pgood`` was still
+low at 10 us. The step stays at 50 ps, about 22 points an RF period.
