@@ -67,6 +67,7 @@ The blocks are one subcircuit a file under `circuits/`.
 | `level_shifter` | circuits/level_shifter.spice  | `det` to `rst_n`, held low while the rail rises     |
 | `sequencer`     | logic/sequencer.sv            | Reset synchroniser, edge counter, clock gate        |
 | `eucrad`        | circuits/eucrad.spice         | Top level, joins the blocks                         |
+| `eucrad_power`  | circuits/eucrad.spice         | Every block but the sequencer, `rst_n` as a port    |
 
 ## 3 Results
 
@@ -78,7 +79,11 @@ extracted layout (`make layout`) in every bench that holds it: `efficiency`,
 `sensitivity`, `system`, `detector`, `ripple`, `decision`, `quiescent`,
 `coldstart`, `lv_stress` and `model`. The reference, LDO, clamp, level
 shifter and sequencer are schematics, so signoff reports these rows as met
-on the schematic. Ranges over mismatch are 20 samples. The table gives each
+on the schematic. The macro benches that do not test the sequencer's
+transistors place `eucrad_power` and run the sequencer's synthesised gate
+netlist in Icarus by co-simulation (benches/sequencer_cosim.sp), with `pgood`
+driven onto the rail by a kit buffer. `sequencer_tran` and `quiescent`
+simulate the sequencer's kit cells. Ranges over mismatch are 20 samples. The table gives each
 row of the specification and of the project's own review cases with its
 limit.
 
