@@ -184,8 +184,10 @@ reset
 * With the RF idle, the isolated p-well junctions of rectifier stage 2 float
 * at picoamperes, and at slow and fast the transient stopped there with
 * 'timestep too small'. A 1 Tohm shunt on every node holds them, drawing
-* under 3 pA from vstore.
+* under 3 pA from vstore. The shunt alone did not clear the stop in this
+* deck, so the transient gets 100 Newton iterations a step instead of 10.
 option rshunt=1e12
+option itl4=100
 save v(vstore) v(vldo) v(pgood) v(xdut.vref) v(xdut.ref_ok) v(xdut.det)
 tran 10n $tend 0 20n uic
 
