@@ -517,3 +517,39 @@ The power-up part of ``system`` at a maximum step of 100 ps instead of 50 ps
 took 13.9 instead of 15.6 minutes at tt, but read the charging current low
 enough that ``det`` rose at 7.01 instead of 4.74 us and ``pgood`` was still
 low at 10 us. The step stays at 50 ps, about 22 points an RF period.
+
+37. Strong cold start overshoots
+--------------------------------
+
+The ``surge`` bench feeds the macro from 0 V with the current that the
+extracted core gives at 0 dBm (about 140 uA). With the kick ended by the
+valid flag and re-armed while the flag reads invalid (note 35), ``vstore``
+still peaks at 2.381, 2.500 and 2.268 V and ``vldo`` at 1.621, 1.718 and
+1.484 V (tt, slow, fast), against 2.472 V and 1.504 V at tt with the old
+kick. The attempts, all at tt:
+
+1. Kick ended on ``ok_raw`` with ``pg`` pulled down during the kick: 2.381 V,
+   1.621 V. The pull inflates the current that ``ok_raw`` compares with
+   ``vref``, so the kick ends with ``vref`` near 1.1 V.
+2. Kick ended by one unit current as before, with the re-arm added: 2.32 V,
+   1.55 V, and a later reference start-up.
+3. Valid flag's sense device four times wider and its load twice as long:
+   the kick ends at 20 us with ``vref`` at 0.74 V, yet ``vref`` climbs to
+   0.99 V while ``vstore`` ramps at about 60 mV/us and falls to 0.89 V once
+   the ramp stops (2.362 V, 1.556 V). The LDO adds about 0.17 V of overshoot
+   when ``det`` enables it.
+4. A 0.25 to 1 pF capacitor from ``pg`` to ``vstore``: at 1 pF the core
+   locked in a low state (``vref`` 0.51 to 0.60 V) that the flag read as
+   valid, and at 0.25 and 0.5 pF the peaks stayed at 2.385 and 2.405 V.
+
+Most of the overshoot follows the store's ramp. ``pg`` lags ``vstore`` by
+what the 10 nA core can charge, and every mirror carries the difference. The
+fix still to build holds ``vref`` against the ramp and limits the LDO's
+overshoot at enable. The rows stay open, and so does the brown-out's peak at
+slow (2.208 V), which comes in its first rise at three times the -10 dBm
+current.
+
+The same bench first stopped at slow and fast with 'timestep too small' in
+an idle rectifier stage's isolated p-well, and so did ``brownout``. A 1 Tohm
+node shunt cleared it in ``surge``, and 100 Newton iterations a step
+(``itl4``) in ``brownout``.
