@@ -77,9 +77,12 @@ PYTHON_EXE ?= python3
 layout: build/layout/core.gds build/layout/core.spice build/layout/core_wells.spice \
         build/extracted/core_own.spice
 
+# The kit's PCell library writes and removes fixed files in /tmp while it
+# loads, so two layouts built at once (the planted faults of both sign-off
+# runs) break each other. The lock builds one at a time.
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/core.py $@
+	flock /tmp/eucrad-pcell.lock $(PYTHON_EXE) layout/core.py $@
 
 build/layout/core.spice: circuits/core.spice circuits/rectifier.spice circuits/detector.spice
 	mkdir -p build/layout

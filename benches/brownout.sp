@@ -22,7 +22,7 @@ EUCRAD brown-out and re-rise at -10 dBm
 .param seq_cosim = 1
 .param pin_dbm  = -10
 .param vtrial   = 1.2
-.param vlow     = 1.0
+.param vlow     = 1.2
 .param vhigh    = 1.8
 .param ilow     = 0
 .param ihigh    = 0
@@ -115,8 +115,12 @@ set xtrtol=7
 * Core current at two held levels
 * ------------------------------------------------------------------------------
 
-set vlow  = 1.0
+set vlow  = 1.2
 set vhigh = 1.8
+* At slow gmin and source stepping failed at the low trial and the transient
+* fallback stopped. A 1 Tohm shunt on every node lets gmin stepping converge,
+* as in the power-up of system.sp.
+option rshunt=1e12
 save i(vhold)
 set count = 0
 foreach vt $vlow $vhigh

@@ -21,8 +21,8 @@ EUCRAD strong cold start from 0 V at 0 dBm
 .param seq_cosim = 1
 .param pin_dbm  = 0
 .param vtrial   = 1.2
-.param vlow     = 1.0
-.param vmid     = 1.45
+.param vlow     = 1.2
+.param vmid     = 1.7
 .param vhigh    = 2.2
 .param ilow     = 0
 .param imid     = 0
@@ -109,9 +109,13 @@ set xtrtol=7
 * Each trial runs 300 ns and averages over its last 100 ns, after the
 * rectifier's gate filters have settled.
 
-set vlow  = 1.0
-set vmid  = 1.45
+set vlow  = 1.2
+set vmid  = 1.7
 set vhigh = 2.2
+* At slow gmin and source stepping failed at the low trial and the transient
+* fallback stopped. A 1 Tohm shunt on every node lets gmin stepping converge,
+* as in the power-up of system.sp.
+option rshunt=1e12
 save i(vhold)
 set count = 0
 foreach vt $vlow $vmid $vhigh

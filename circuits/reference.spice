@@ -54,22 +54,15 @@ xmn_out    vref  vref  step2  gnd    sg13_hv_nmos w=1u   l=8u
 * ==============================================================================
 * Start-up
 * ==============================================================================
-* The injectors lift vref and the unit diode, and pull pg down, while kick_g
-* is low. All three are needed: the core has a zero-current state with vref
-* high as well as one with vref low, and pg carries the gates of every mirror,
-* which the core current alone pulls down only over tens of microseconds. The
-* capacitor holds kick_g low on the first rise. The kick ends as soon as
-* ok_raw reports the reference valid, and the re-arm device pulls kick_g low
-* again whenever it reports it invalid, as after a brown-out.
+* The injectors lift vref and the unit diode while their gate is held low by
+* the capacitor. Both are needed: the core has a zero-current state with vref
+* high as well as one with vref low. Once the core runs, one unit current
+* charges the gate to vstore, after which the branch carries no current.
 
-xmp_kick_ref  vref    kick_g  vstore vstore sg13_hv_pmos w=0.3u l=10u
-xmp_kick_core g       kick_g  vstore vstore sg13_hv_pmos w=0.3u l=10u
-xmp_kick_inv  kick_on kick_g  vstore vstore sg13_hv_pmos w=0.5u l=1u      $ inverter, no static current
-xmn_kick_inv  kick_on kick_g  gnd    gnd    sg13_hv_nmos w=0.5u l=1u
-xmn_kick_pg   pg      kick_on gnd    gnd    sg13_hv_nmos w=0.3u l=20u     $ at l=30u the core fell back at fast
-xmp_arm       kick_g  ok_raw  vstore vstore sg13_hv_pmos w=0.5u l=4u      $ ends the kick within about 1 us
-xmn_rearm     kick_g  ok_raw  gnd    gnd    sg13_hv_nmos w=0.5u l=4u      $ long, little leakage while valid
-xc_kick       kick_g  gnd     cap_cmim w=10u l=10u                        $ 0.15 pF
+xmp_kick_ref  vref  kick_g vstore vstore sg13_hv_pmos w=0.3u l=10u
+xmp_kick_core g     kick_g vstore vstore sg13_hv_pmos w=0.3u l=10u
+xmp_arm    kick_g pg    vstore vstore sg13_hv_pmos w=1u   l=20u
+xc_kick    kick_g gnd   cap_cmim w=10u l=10u                           $ 0.15 pF
 
 * ==============================================================================
 * Valid flag
@@ -118,6 +111,5 @@ xcw_pg     pg     gnd  cparasitic c=10f
 xcw_g      g      gnd  cparasitic c=8f
 xcw_vref   vref   gnd  cparasitic c=10f
 xcw_ok     ok_raw gnd  cparasitic c=3f
-xcw_kick   kick_g gnd  cparasitic c=3f
 
 .ends reference

@@ -498,17 +498,24 @@ within 10 mV, which is ample against the 0.6 V between the figure and its
 limit. The earlier four-trial search had never met its residual there either
 and printed a secant guess across the step.
 
-35. Start-up kick ended on the valid flag alone
------------------------------------------------
+35. Start-up kick ended on the valid flag
+----------------------------------------
 
-With the kick ended as soon as ``ok_raw`` reported the reference valid, the
-core fell back into a low-current state with ``vref`` at 0.3 to 0.5 V, which
+The kick was changed to end as soon as ``ok_raw`` reports the reference
+valid and to re-arm while it reports it invalid. Ended on ``ok_raw`` alone,
+it left the core in a low-current state with ``vref`` at 0.3 to 0.5 V, which
 ``ok_raw`` still read as valid, because it compares ``vref`` with a unit
-current taken from the same core. ``pg``, which carries the gates of every
-mirror, is pulled down by the core current only over tens of microseconds.
-A third injector (``xmn_kick_pg``) now pulls ``pg`` down during the kick, so
-the core runs fully when the kick ends. It is 20 um long, because at 30 or
-40 um the core fell back into the low state at fast.
+current taken from the same core. A third injector that pulled ``pg`` down
+during the kick cured that, and ``refstart``, ``rail``, ``coldstart``,
+``quiescent`` and ``detector`` kept their rows at every corner. But the
+inverter from ``ok_raw`` to the kick's gate closes a loop without
+hysteresis, which has a second steady state with the kick partly on. In the
+clean-clone CI run of commit 419ebf4 the held trials of ``efficiency`` and
+``core_efficiency`` at slow settled there at 1.438 V, drew about 2 uA more,
+and read 20.9% against 28.2% before. The change was taken back, so the kick
+is again ended by one unit current recharging its gate and does not re-arm.
+A kick that ends on the valid flag needs hysteresis in that loop, so that
+only the state with the kick off is steady once the core runs.
 
 36. Power-up at a 100 ps step
 -----------------------------
