@@ -227,3 +227,118 @@ The findings are entered as they were shown, with the run that bears on each.
      - Give ``vref`` a small matching temperature coefficient, or rebudget.
      - ``detector`` with 20 samples at slow (0 C) and fast (70 C):
        run at slow and fast with 20 samples. The rising threshold spans 1.669 to 1.832 V, inside the row with 19 and 18 mV to spare.
+
+4 Review of the built macro
+===========================
+
+A third reading took the landed netlists and benches against the
+specification, with short runs of its own on the schematic blocks and the
+extracted core. R16 to R24 are its findings. Each row gives the run that now
+covers the finding and its status. Unless a row says otherwise, figures come
+from the clean-clone CI run of commit 7ceabd8 (extracted core, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run and status
+   * - R16
+     - blocker
+     - With about 150 uA into the 2.2 nF store from 0 V (0 dBm), the start-up
+       kick was still on when ``vstore`` passed the clamp knee, because one
+       10 nA unit recharged its gate. ``vref`` sat high, so the knee and the
+       LDO output moved up with it (``vstore`` 2.57 V at tt, ``vldo`` 1.55 V).
+     - The kick ends as soon as the reference is valid, and ``vref`` holds
+       against the store's ramp.
+     - ``surge`` (own rows ``surge_vstore``, ``surge_vldo``): peak ``vstore`` 2.472, 2.616 and 2.304 V and peak ``vldo`` 1.503, 1.597 and
+       1.391 V (tt, slow, fast). Not met. Four attempts on the kick and the
+       valid flag are recorded (doc/failures.rst, notes 35 and 37). Most of
+       the overshoot follows the store's ramp, because ``pg`` lags
+       ``vstore``. The kick's change was taken back, since it left a second
+       steady state. Open in signoff/pending.
+   * - R17
+     - major
+     - After a brown-out below the reference core's floor nothing pulled the
+       kick's gate down, so the kick could not fire on the re-rise, and
+       ``ref_ok``, ``det`` and the shunt stayed off while ``vstore`` climbed.
+     - The kick re-arms whenever ``ref_ok`` is low.
+     - ``brownout`` (own rows ``brownout_first_up``, ``brownout_depth``,
+       ``brownout_ref_ok``, ``brownout_det``, ``brownout_pgood``,
+       ``brownout_vldo``, ``brownout_vstore``): the re-rise brings ``ref_ok``, ``det`` and ``pgood`` back at every
+       corner with the original kick, with ``vldo`` at 1.219, 1.207 and
+       1.219 V, so the failing case did not show in this bench. ``vstore``
+       peaks at 2.209 V at slow in the first rise from 0 V, the overshoot
+       of R16 (``brownout_vstore`` open in signoff/pending). The re-arm was
+       built and taken back (note 35).
+   * - R18
+     - major
+     - Every clamp row runs without mismatch, although the knee is set by
+       deliberately unequal pairs. With 20 samples the knee spans 1.976 to
+       2.078 V at fast and 1.945 to 2.056 V at slow, and 4 of 20 slow runs of
+       ``clamp_leak`` stopped.
+     - Larger tap devices and loads, ``vref``'s spread reduced, the knee
+       centred, 20 samples on the clamp rows.
+     - Not yet fixed. The clamp rows still run without samples. Left for the
+       work on the margins over mismatch.
+   * - R19
+     - major
+     - ``vref``'s mismatch (sigma 9 to 11 mV at fast) is the largest part of
+       the detector's and the clamp's threshold spread, so the rising
+       threshold at fast is about two sigma from 1.85 V.
+     - Halve ``vref``'s spread by area, then centre the thresholds.
+     - Not yet fixed. ``detector`` with 20 samples still meets its rows
+       (rising 1.690 to 1.839 V over the three corners). Left for the work on
+       the margins over mismatch.
+   * - R20
+     - minor
+     - On a power-up ramp the clamp's tap follows its capacitor divider, whose
+       ratio the pair gates upset, so the knee read 1.868 V on a 1 V/ms ramp.
+     - Match the capacitor ratio to the diodes', or hold the tap faster.
+     - Not yet fixed. Left for the work on the margins over mismatch.
+   * - R21
+     - major
+     - A clean-clone CI run took 3713 s and 380 CPU-minutes, beyond what a
+       2-core machine can land within CI's 120 minutes. The kit-cell
+       sequencer cost about 40% of every macro bench.
+     - The sequencer's logic runs by co-simulation in the macro benches that
+       do not test its transistors, the searches start near their roots,
+       the longest runs start first and each step is chosen by a recorded
+       comparison (doc/ci_time.rst).
+     - The CI run took 2115 s and 227.4 CPU-minutes, so the budget of 30 minutes
+       and 150 CPU-minutes is not yet met. doc/ci_time.rst gives each bench's
+       time and the levers left.
+   * - R22
+     - major
+     - The model follows the transistors within 0.1% only at -10 dBm into
+       80 kohm, where it is characterised, and departs by more than 5%
+       between its characterised powers.
+     - Characterise the source over input power and load.
+     - Not yet fixed. Left for the work on the model.
+   * - R23
+     - minor
+     - The detector decides 2.1 to 2.4 us after the crossing in the
+       power-up, so the slow power-up has ``pgood`` only 0.25 us before
+       10 us.
+     - A regenerating comparator.
+     - Not yet fixed (``decision_rise``, ``decision_fall`` open in
+       signoff/pending). In the power-up the slow corner's ``det`` was high from the start (the
+       threshold that the deck measured on its idle ramp, 1.759 V, lies
+       above the level at which ``det`` rises with RF applied), and
+       ``pgood`` rose at 4.25 us. Left for the work on the margins over mismatch.
+   * - R24
+     - minor
+     - While the rail passes about 0.4 V, ``pgood`` shows a 0.3 V pulse
+       before the flip-flops' reset takes hold, and after the LDO's boost
+       ends ``vldo`` dips and climbs back over about 3 us.
+     - ``pgood`` held low from the rail's first volts, and the boost ending
+       nearer the final rail.
+     - Not mended. ``system`` prints ``pgood_pre_release_v`` and
+       ``t_vldo_0912_us``. With the logic co-simulated the first reads the
+       kit buffer alone (0.060, 0.068 and 0.049 V), while the same deck with
+       the kit-cell sequencer gave 0.309 V at 4.87 us at tt. The rail takes
+       1.47, 0.81 and 0.94 us from 0.9 to 1.12 V (tt, slow, fast).

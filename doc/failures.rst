@@ -529,22 +529,22 @@ low at 10 us. The step stays at 50 ps, about 22 points an RF period.
 --------------------------------
 
 The ``surge`` bench feeds the macro from 0 V with the current that the
-extracted core gives at 0 dBm (about 140 uA). With the kick ended by the
-valid flag and re-armed while the flag reads invalid (note 35), ``vstore``
-still peaks at 2.381, 2.500 and 2.268 V and ``vldo`` at 1.621, 1.718 and
-1.484 V (tt, slow, fast), against 2.472 V and 1.504 V at tt with the old
-kick. The attempts, all at tt:
+extracted core gives at 0 dBm (about 140 uA). With the reference's original
+kick, ``vstore`` peaks at 2.471, 2.616 and 2.302 V and ``vldo`` at 1.503,
+1.597 and 1.390 V (tt, slow, fast). The attempts, all on the reference and
+at tt:
 
-1. Kick ended on ``ok_raw`` with ``pg`` pulled down during the kick: 2.381 V,
-   1.621 V. The pull inflates the current that ``ok_raw`` compares with
-   ``vref``, so the kick ends with ``vref`` near 1.1 V.
-2. Kick ended by one unit current as before, with the re-arm added: 2.32 V,
-   1.55 V, and a later reference start-up.
-3. Valid flag's sense device four times wider and its load twice as long:
-   the kick ends at 20 us with ``vref`` at 0.74 V, yet ``vref`` climbs to
-   0.99 V while ``vstore`` ramps at about 60 mV/us and falls to 0.89 V once
-   the ramp stops (2.362 V, 1.556 V). The LDO adds about 0.17 V of overshoot
-   when ``det`` enables it.
+1. Kick ended on ``ok_raw`` with ``pg`` pulled down during the kick (note
+   35): 2.381 V and 1.621 V at tt, 2.500 and 1.718 V at slow, 2.268 and
+   1.484 V at fast. The pull inflates the current that ``ok_raw`` compares
+   with ``vref``, so the kick ends with ``vref`` near 1.1 V.
+2. Kick ended by one unit current as before, with a re-arm device added:
+   2.32 V and 1.55 V.
+3. Form 1 with the valid flag's sense device four times wider and its load
+   twice as long: the kick ends at 20 us with ``vref`` at 0.74 V, yet
+   ``vref`` climbs to 0.99 V while ``vstore`` ramps at about 60 mV/us and
+   falls to 0.89 V once the ramp stops (2.362 V, 1.556 V). The LDO adds
+   about 0.17 V of overshoot when ``det`` enables it.
 4. A 0.25 to 1 pF capacitor from ``pg`` to ``vstore``: at 1 pF the core
    locked in a low state (``vref`` 0.51 to 0.60 V) that the flag read as
    valid, and at 0.25 and 0.5 pF the peaks stayed at 2.385 and 2.405 V.
@@ -553,10 +553,32 @@ Most of the overshoot follows the store's ramp. ``pg`` lags ``vstore`` by
 what the 10 nA core can charge, and every mirror carries the difference. The
 fix still to build holds ``vref`` against the ramp and limits the LDO's
 overshoot at enable. The rows stay open, and so does the brown-out's peak at
-slow (2.208 V), which comes in its first rise at three times the -10 dBm
-current.
+slow (2.209 V), which comes in its first rise at three times the -10 dBm
+current. The re-rise after the brown-out brings ``ref_ok``, ``det`` and
+``pgood`` back at every corner with the original kick.
 
-The same bench first stopped at slow and fast with 'timestep too small' in
-an idle rectifier stage's isolated p-well, and so did ``brownout``. A 1 Tohm
-node shunt cleared it in ``surge``, and 100 Newton iterations a step
-(``itl4``) in ``brownout``.
+The same benches first stopped at slow and fast with 'timestep too small' in
+an idle rectifier stage's isolated p-well. A 1 Tohm node shunt cleared it in
+``surge``, and 100 Newton iterations a step (``itl4``) in ``brownout``. With
+the original kick, the held trial at 1.0 V failed its operating point at
+slow, so the lowest held trial is at 1.2 V.
+
+38. Sensitivity search without a figure in CI
+---------------------------------------------
+
+In the clean-clone CI run of commit 7ceabd8 the sensitivity search at tt ran
+its five trials without a figure. The net current read -0.27 uA at 1.150
+and 1.143 V, +0.49 uA at 0.808 V, +0.32 uA at 1.024 V and -0.24 uA at
+1.108 V, so it changes sign more than once between 1.02 and 1.15 V, and
+the held trials there do not all settle in the same state. The row is a
+stretch row and gates nothing. The cause is not yet found.
+
+39. Planted faults' layouts built at once
+-----------------------------------------
+
+In the clean-clone CI run of commit 419ebf4 the switch-width fault of
+signoff/core.toml and the detector fault of signoff/eucrad.toml rebuilt the
+core's layout at the same time. The kit's PCell library writes and removes
+fixed files in /tmp while it loads, and one build stopped on a missing
+/tmp/ptap1_code_pre.py, which signoff rightly counted as no catch. The
+layout build now takes a lock (flock), so layouts are built one at a time.

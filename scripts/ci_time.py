@@ -5,8 +5,11 @@
 #
 # signoff writes the command line of every run before it starts it (run.log.cmd
 # for a deck, command.log.cmd for a command bench) and its log while it runs,
-# so the time between the two files' last changes is the run's wall time. Each run takes one core, so
-# the sum over runs is the CPU time of the simulations. Runs under a folder
+# so the time between the two files' last changes is the run's wall time.
+# Only runs of a bench at a point (spec/BENCH/POINT) count, not a fault's
+# build or its whole sub-run. Each run takes one core, so
+# the sum over runs is the core-minutes that they held, which exceeds their
+# CPU time while they wait on shared memory. Runs under a folder
 # named faults count apart, under the fault's own name.
 
 import collections
@@ -41,6 +44,8 @@ def runs(folder):
         if seconds < 0:
             raise TimeError(f"{log} is older than its command line")
         parts = command.relative_to(folder).parts
+        if len(parts) < 4 or parts[-4] != "spec":
+            continue
         group = parts[parts.index("faults") + 1] if "faults" in parts[:-3] else ""
         found.append((group, parts[-3], corner_of(parts[-2]), seconds))
     if not found:
@@ -63,14 +68,14 @@ def table(found):
 
 
 def render(rows):
-    lines = [f"{'Bench':34s} {'Runs':>5s} {'tt':>7s} {'slow':>7s} {'fast':>7s} {'Longest':>8s}"]
+    lines = [f"{'Bench':44s} {'Runs':>5s} {'tt':>7s} {'slow':>7s} {'fast':>7s} {'Longest':>8s}"]
     total = 0.0
     for group, bench, count, per_corner, longest in rows:
         name = f"{bench} (fault {group})" if group else bench
         cells = " ".join(f"{per_corner[corner]:7.1f}" for corner in CORNERS)
-        lines.append(f"{name:34s} {count:5d} {cells} {longest:8.1f}")
+        lines.append(f"{name:44s} {count:5d} {cells} {longest:8.1f}")
         total += sum(per_corner.values())
-    lines.append(f"{'All simulations, CPU minutes':34s} {total:7.1f}")
+    lines.append(f"{'All runs, core-minutes':44s} {total:13.1f}")
     return "\n".join(lines)
 
 

@@ -15,7 +15,7 @@ from ci_time import TimeError  # noqa: E402
 
 def make_run(root, relative, seconds, start=1000.0, name="run.log"):
     folder = Path(root, relative)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     command, log = folder / f"{name}.cmd", folder / name
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
@@ -57,6 +57,14 @@ class Table(unittest.TestCase):
         rows = ci_time.table(ci_time.runs(self.root))
         self.assertEqual({(row[0], row[1]) for row in rows}, {("", "detector"), ("divider_width", "detector")})
         self.assertIn("(fault divider_width)", ci_time.render(rows))
+
+    def test_fault_wrapper_not_counted(self):
+        make_run(self.root, "faults/divider_width/run/spec/detector/tt_sample_1", 30)
+        make_run(self.root, "faults/divider_width", 500)
+        make_run(self.root, "faults/divider_width", 50, name="build.log")
+        rows = ci_time.table(ci_time.runs(self.root))
+        self.assertEqual(len(rows), 1)
+        self.assertAlmostEqual(rows[0][3]["tt"], 0.5)
 
     def test_total(self):
         make_run(self.root, "spec/a/tt", 120)
