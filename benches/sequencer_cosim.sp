@@ -2,44 +2,25 @@
 * sequencer_cosim.sp    Sequencer's logic by co-simulation, pgood on the rail
 * ------------------------------------------------------------------------------
 
-* Stands in for the kit-cell sequencer (build/logic/sequencer.spice) in the
-* macro benches that don't test its transistors, with the same ports. The
-* synthesised gate netlist (build/logic/sequencer.v with the kit's Verilog
-* models of its cells) runs in Icarus inside ngspice's d_cosim, compiled by
-* make netlist into build/logic/sequencer_cosim.vvp. sequencer_tran and
-* quiescent keep the kit cells on the corner's rail.
-*
-* Inputs: the kit cells' pin capacitance from the typical liberty at 1.2 V
-* (clk: the clock gate's CLK, 4.9 fF; rst_n: six flops' RESET_B, 6 x 5.1 fF),
-* then one threshold at 0.6 V, half the nominal rail, which lies inside the
-* swing of a rail anywhere in 1.12 to 1.28 V. A single threshold leaves no
-* unknown band, which would set the flops to x on a slow rst_n.
-*
-* Icarus's engine (libvvp) runs once per ngspice process: a second run after
-* reset prints "This VVP simulation has already run and can not be reused" and
-* leaves the logic without ports. The logic is therefore placed only where the
-* bench's parameter seq_cosim is 1, which the bench must define: 0 in the runs
-* before the one that needs the logic, 1 (with alterparam, before its reset)
-* in that one. Without the logic, pgood_d is undriven and the bridge holds the
-* buffer's input at 0 V, the sequencer's reset state.
-*
-* Output: a dac bridge with 100 ps edges drives a kit buffer powered from
-* vldo, so that pgood is a transistor output on the rail. pgood also carries
-* the two kit-cell inputs that it drives inside the sequencer (inv_1 A and
-* nor2b_1 A, 2.9 fF each).
-
 .subckt sequencer_cosim clk rst_n pgood vldo gnd
 
-* pin loads
+* pin loads, from the kit's typical liberty
+* clk drives the clock gate (4.9 fF), rst_n six flops (6 x 5.1 fF), and pgood
+* two cell inputs inside the sequencer (2 x 2.9 fF).
 xcclk    clk   gnd  cparasitic  c=4.9f
 xcrst    rst_n gnd  cparasitic  c=30.5f
 xcpg     pgood gnd  cparasitic  c=5.8f
 
 * analog to digital
+* One threshold at 0.6 V lies inside the swing of every corner's rail and
+* leaves no unknown band, which would set the flops to x on a slow rst_n.
 ain      [%vd(clk gnd) %vd(rst_n gnd)] [clk_d rst_n_d]  seq_in
 .model seq_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p
 
-* gate netlist in Icarus: inputs clk, rst_n; output pgood
+* gate netlist in Icarus
+* Icarus's engine runs once per ngspice process and cannot serve a second run
+* after a reset, so the logic is placed only where the deck's seq_cosim is 1.
+* Without it the bridge holds the buffer's input at 0 V, the reset state.
 .if (seq_cosim)
 alogic   [clk_d rst_n_d] [pgood_d]  seq_logic
 .endif
