@@ -31,7 +31,11 @@ save v(vstore) v(vref) v(ref_ok) i(vmeter)
 * A lone operating point at 1.85 V put the reference in a wrong state at the
 * slow corner (vref near 1.02 V), so every figure is read from one sweep that
 * starts below the range.
-dc vsupply 1.4 2.4 1m
+* At slow every point below about 1.67 V fails Newton, gmin and source
+* stepping and is found by a transient operating point, about 2 s a point.
+* The sweep therefore steps by 5 mV, which moved the slow knee by 0.08 mV
+* against a 1 mV step.
+dc vsupply 1.4 2.4 5m
 let iclamp = i(vmeter)
 meas dc leak_a find iclamp when v(vstore)=1.85 rise=1
 meas dc iq_a find iclamp when v(vstore)=1.8 rise=1
