@@ -13,8 +13,7 @@ EUCRAD lv device stress at 0 dBm
 xsource  rf 0  rf_source  pin_dbm={pin_dbm}
 
 * storage node
-* A source behind rhold holds vstore during the search. For the free run
-* rhold is raised to 1e12 and the store floats from the found voltage.
+* A source behind rhold holds vstore at each trial voltage.
 cstore   vstore 0  2.2n
 rhold    vstore hold  1
 vhold    hold 0  {vstart}
@@ -58,24 +57,37 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Search for the clamped voltage
 * ------------------------------------------------------------------------------
-* The 2.2 nF store moves by under 0.1 V/us, and a free run from a guess would
-* need many microseconds at about 3 minutes each. Held trials of 300 ns first
-* find the voltage at which the clamp takes all that the rectifier gives
-* beyond the other blocks, and the free run starts there. The secant steps
-* (Illinois form while bracketed) run on the log of that supply over the clamp
-* current, which is near linear in vstore while the clamp current grows
-* exponentially. The rectifier's gate filters settle in about 0.2 us, so each
-* trial averages its currents over its last 100 ns. Trials stay within 1.9 to
-* 2.5 V.
+* The 2.2 nF store moves by under 0.1 V/us, so a free run from a guess would
+* need many microseconds. Held trials of 300 ns instead find the voltage at
+* which the clamp takes all that the rectifier gives beyond the other blocks.
+* The secant steps (Illinois form while bracketed) run on the log of that
+* supply over the clamp current, which is near linear in vstore while the
+* clamp current grows exponentially. The rectifier's gate filters settle in
+* about 0.2 us, so each trial judges its last 100 ns. Trials stay within 1.9
+* to 2.5 V.
 
-save i(vhold) i(vclamp)
-set va = 2.05
-set vb = 2.20
+* The search stops once the log ratio is within 0.05, a net current of 5% of
+* the supply, which is about 1.5 mV of vstore at the clamp's 70 mV a decade.
+* The figures are then read from that last trial. A search that ends outside
+* the residual prints none. The first two trials bracket the clamped voltage
+* of every corner (2.10 to 2.15 V).
+
+save i(vhold) i(vclamp) v(vstore)
+save v(xcore.xrectifier.s1) v(xcore.xrectifier.s2) v(xcore.xrectifier.s3)
+save v(xcore.xrectifier.v1) v(xcore.xrectifier.v2)
+save v(xcore.xrectifier.gn1) v(xcore.xrectifier.gn2) v(xcore.xrectifier.gn3)
+save v(xcore.xrectifier.gp1) v(xcore.xrectifier.gp2) v(xcore.xrectifier.gp3)
+set residual  = 0.05
+set va = 2.10
+set vb = 2.15
 set fa = 0
 set fb = 0
-set bracket = 0
-set count = 0
-repeat 4
+set vp = 2.10
+set fp = 0
+set bracket   = 0
+set converged = 0
+set count     = 0
+repeat 6
   if $count = 0
     set vt = $va
   end
@@ -135,46 +147,52 @@ repeat 4
       set va = $vb
       set fa = $fb
     end
+    if sign < 0
+      set bracket = 1
+    end
     set vb = $vt
     set fb = $ft
   end
   let next = $count + 1
   set count = $&next
+
+  let size = abs($ft)
+  if size < $residual
+    set converged = 1
+    break
+  end
+  set vp = $vt
+  set fp = $ft
 end
-let vroot = ($vb) - ($fb)*(($vb) - ($va))/(($fb) - ($fa) + 1e-15)
-let vstart_v = vroot
+echo "trials = $count"
+
+if $converged = 0
+  echo "search ended outside its residual after $count trials, no figures"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Clamped voltage
+* ------------------------------------------------------------------------------
+* The figure is the higher of the secant root through the last two trials (the
+* trial itself where the first one met the residual) and the highest vstore of
+* the last trial, which the 1 ohm hold keeps within 0.1 mV of the trial.
+
+let vstart_v = ($vt) - ($ft)*(($vt) - ($vp))/(($ft) - ($fp) + 1e-15)
+meas tran vstore_held max v(vstore) from=200n to=300n
+let vstore_max_v = vstore_held
+if vstart_v > vstore_held
+  let vstore_max_v = vstart_v
+end
 echo "vstart_v = $&vstart_v"
-set vfree = $&vroot
-
-* ------------------------------------------------------------------------------
-* Free run
-* ------------------------------------------------------------------------------
-
-alterparam vstart = $vfree
-reset
-alter rhold = 1e12
-save v(vstore)
-save v(xcore.xrectifier.s1) v(xcore.xrectifier.s2) v(xcore.xrectifier.s3)
-save v(xcore.xrectifier.v1) v(xcore.xrectifier.v2)
-save v(xcore.xrectifier.gn1) v(xcore.xrectifier.gn2) v(xcore.xrectifier.gn3)
-save v(xcore.xrectifier.gp1) v(xcore.xrectifier.gp2) v(xcore.xrectifier.gp3)
-tran 50p 1.5u 0 50p
-
-* peak over the last 0.5 us, drift between the last two 0.5 us means
-meas tran vstore_top    max v(vstore) from=1u to=1.5u
-meas tran vstore_early  avg v(vstore) from=0.5u to=1u
-meas tran vstore_late   avg v(vstore) from=1u to=1.5u
-let vstore_max_v = vstore_top
-let vstore_drift_mv_us = 1e3*abs(vstore_late - vstore_early)/0.5
 echo "vstore_max_v = $&vstore_max_v"
-echo "vstore_drift_mv_us = $&vstore_drift_mv_us"
 
 * ------------------------------------------------------------------------------
 * lv terminal pairs
 * ------------------------------------------------------------------------------
 * Every lv MOS of the rectifier, terminals as in the netlist (d g s b), judged
-* over the last 200 ns (180 RF cycles). With 50 ps steps the sampled peak of a
-* 0.55 V swing reads at most about 6 mV low.
+* over the last trial's final 100 ns (90 RF cycles). With 50 ps steps the
+* sampled peak of a 0.55 V swing reads at most about 6 mV low.
 
 let ground = 0*v(vstore)
 let s1 = v(xcore.xrectifier.s1)
@@ -245,7 +263,7 @@ let s_xqp3 = v3
 let b_xqp3 = v3
 
 * largest pair, by stage and overall
-let recent = time ge 1.3u
+let recent = time ge 200n
 let lv_pair_max_v = 0
 set worst = none
 foreach stage 1 2 3

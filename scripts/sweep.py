@@ -40,7 +40,7 @@ PAD_SHIFT = 27e-15
 
 EFFICIENCY_FIGURES = ["vstore_v", "pce_pct", "match_pct", "rectifier_pct", "search_step_mv",
                       "residual_ua", "det"]
-CLAMP_FIGURES = ["vstart_v", "vstore_max_v", "vstore_drift_mv_us", "lv_pair_stage1_v",
+CLAMP_FIGURES = ["trials", "vstart_v", "vstore_max_v", "lv_pair_stage1_v",
                  "lv_pair_stage2_v", "lv_pair_stage3_v", "lv_pair_max_v"]
 CLAMP_ROWS = {"vstore_max_v": "lv_stress_vstore", "lv_pair_max_v": "lv_stress_pairs"}
 
@@ -455,9 +455,10 @@ def write_document(records, clamps, limits):
         f"({STEP_FLOOR_MV:g} mV at least).")
     out += paragraph(
         f"The clamp is recorded by the sign-off bench ``lv_stress`` of ``{SIGNOFF_CONFIG}``. "
-        "It drives 0 dBm with no rail load, finds the clamped vstore by held trials, lets "
-        "the store run free from there for 1.5 us and gives the largest voltage between "
-        "any two terminals of every lv MOS of the rectifier over the last 200 ns.")
+        "It drives 0 dBm with no rail load, finds the clamped vstore by held trials until "
+        "the net current is within 5% of the rectifier's supply, and gives the largest "
+        "voltage between any two terminals of every lv MOS of the rectifier over the last "
+        "100 ns of the last trial.")
 
     out += heading("2 Efficiency over input power", "=")
     out += ["The points below are taken into 80 kohm with the 60 fF pad load.", ""]
@@ -480,9 +481,9 @@ def write_document(records, clamps, limits):
     out += heading("5 Clamp at 0 dBm", "=")
     out += ["The clamp figures below are printed by ``lv_stress`` at each corner.", ""]
     lines = []
-    for figure, label in (("vstart_v", "Clamped vstore found by the search (V)"),
-                          ("vstore_max_v", "Highest vstore in the free run (V)"),
-                          ("vstore_drift_mv_us", "Drift of vstore in the free run (mV/us)"),
+    for figure, label in (("trials", "Held trials of the search"),
+                          ("vstart_v", "Clamped vstore found by the search (V)"),
+                          ("vstore_max_v", "Highest vstore, root or last trial (V)"),
                           ("lv_pair_stage1_v", "Largest lv terminal voltage, stage 1 (V)"),
                           ("lv_pair_stage2_v", "Largest lv terminal voltage, stage 2 (V)"),
                           ("lv_pair_stage3_v", "Largest lv terminal voltage, stage 3 (V)"),
