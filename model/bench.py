@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import json
+import math
 import os
 import re
 import subprocess
@@ -33,7 +34,8 @@ SOURCE_POINTS = [
 
 AGREEMENT_DBM   = -10.0
 AGREEMENT_LOAD  = 80e3
-SEARCH_START    = (1.5, 1.7)
+SEARCH_FIRST    = {"tt": 1.652, "slow": 1.528, "fast": 1.566}
+SEARCH_SLOPE    = 22e-6
 SEARCH_STEP     = 5e-3
 SEARCH_TRIALS   = 6
 SEARCH_BOUNDS   = (1.0, 3.0)
@@ -193,20 +195,35 @@ def ldo(corner, supply):
 # ------------------------------------------------------------------------------
 # The whole storage domain held at trial voltages, the efficiency bench's
 # search. It shares no run with the characterisation.
+# The first trial sits near the corner's steady point, and the second is a
+# Newton step from it along the net current's fall of about 22 uA/V, so that
+# the secant root usually lands within the search step of the second trial
+# and the search ends after two. Another corner starts as tt does.
 
 def reference(corner):
-    states = {}
+    states, currents = {}, {}
 
     def net_current(voltage):
+        if voltage in currents:
+            return currents[voltage]
         name = f"macro_{len(states) + 1}"
         data = corner.simulate("macro.sp", name, pin_dbm=AGREEMENT_DBM,
                                rstore=AGREEMENT_LOAD, vtrial=voltage)
         table = measure.read_table(data, ["time", "i(vhold)", "v(det)"])
         states[voltage] = measure.average(table["time"], table["v(det)"], 250e-9, 300e-9) > voltage / 2
-        return measure.average(table["time"], table["i(vhold)"], 200e-9, 300e-9)
+        currents[voltage] = measure.average(table["time"], table["i(vhold)"], 200e-9, 300e-9)
+        return currents[voltage]
 
-    root, trials = measure.find_root(net_current, *SEARCH_START, SEARCH_STEP, SEARCH_TRIALS,
-                                      SEARCH_BOUNDS)
+    # A Newton step shorter than the search step is lengthened to it, as the
+    # secant through two close trials would follow the averages' noise.
+    first = SEARCH_FIRST.get(corner.name, SEARCH_FIRST["tt"])
+    step = net_current(first) / SEARCH_SLOPE
+    if abs(step) < SEARCH_STEP:
+        step = math.copysign(SEARCH_STEP, step)
+    low, high = SEARCH_BOUNDS
+    second = min(max(first + step, low), high)
+    root, trials = measure.find_root(net_current, first, second, SEARCH_STEP,
+                                      SEARCH_TRIALS, SEARCH_BOUNDS)
     return {"vstore": root, "det": states[trials[-1][0]], "trials": trials}
 
 

@@ -41,12 +41,16 @@ crail    vldo    0       50p
 
 .options method=gear reltol=1e-4
 
+* The step control resolves the enable edge and the slew by itself. A 100 ns
+* limit instead of 10 ns moved the release by under 1 mV and the slew by
+* under 0.3% at tt and slow.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmeter) v(vldo) v(rst_n)
-tran 2n 115u 0 10n uic
+tran 2n 115u 0 100n uic
 wrdata @OUT@ i(vmeter) v(vldo) v(rst_n)
 .endc
 

@@ -45,13 +45,14 @@ xwvldo      vldo   0  cparasitic  c=40f
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 * The detector's trip at slow stopped a 0.2 us step with 'timestep too
-* small' at an isolated-well diode, so the step is held to 50 ns.
+* small' at an isolated-well diode, so the step is held to 0.1 us. Against
+* 50 ns that moved both thresholds by under 0.01 mV at tt and slow.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vstore) i(vmeter) v(det) v(vref)
-tran 0.1u 1480u 0 0.05u uic
+tran 0.1u 1480u 0 0.1u uic
 wrdata @OUT@ v(vstore) i(vmeter) v(det) v(vref)
 .endc
 
