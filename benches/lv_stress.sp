@@ -8,6 +8,12 @@ EUCRAD lv device stress at 0 dBm
 
 .param pin_dbm = 0
 .param vstart  = 2.1
+.param vfirst  = {vdd < 1.6 ? 2.101 : (vdd > 2.0 ? 2.142 : 2.126)}
+
+* first trial voltage of the search (V)
+* The corners differ in vdd, which this deck does not use otherwise, so vdd
+* selects the corner's start (1.4 V slow, 1.8 V tt, 2.2 V fast).
+vfirst   first 0  {vfirst}
 
 * source and match
 xsource  rf 0  rf_source  pin_dbm={pin_dbm}
@@ -69,20 +75,22 @@ set num_threads=1
 * The search stops once the log ratio is within 0.05, a net current of 5% of
 * the supply, which is about 1.5 mV of vstore at the clamp's 70 mV a decade.
 * The figures are then read from that last trial. A search that ends outside
-* the residual prints none. The first two trials bracket the clamped voltage
-* of every corner (2.10 to 2.15 V).
+* the residual prints none. The first trial is held at the clamped voltage
+* last found at the corner, and the second 25 mV from it on the side that its
+* net current points to.
 
 save i(vhold) i(vclamp) v(vstore)
 save v(xcore.xrectifier.s1) v(xcore.xrectifier.s2) v(xcore.xrectifier.s3)
 save v(xcore.xrectifier.v1) v(xcore.xrectifier.v2)
 save v(xcore.xrectifier.gn1) v(xcore.xrectifier.gn2) v(xcore.xrectifier.gn3)
 save v(xcore.xrectifier.gp1) v(xcore.xrectifier.gp2) v(xcore.xrectifier.gp3)
+let first_v = @vfirst[dc]
 set residual  = 0.05
-set va = 2.10
-set vb = 2.15
+set va = $&first_v
+set vb = $va
 set fa = 0
 set fb = 0
-set vp = 2.10
+set vp = $va
 set fp = 0
 set bracket   = 0
 set converged = 0
@@ -125,6 +133,13 @@ repeat 6
 
   if $count = 0
     set fa = $ft
+    let side = $ft
+    if side > 0
+      let vnext = $va + 0.025
+    else
+      let vnext = $va - 0.025
+    end
+    set vb = $&vnext
   end
   if $count = 1
     set fb = $ft
