@@ -34,8 +34,9 @@ SOURCE_POINTS = [
 
 AGREEMENT_DBM   = -10.0
 AGREEMENT_LOAD  = 80e3
-SEARCH_FIRST    = {"tt": 1.652, "slow": 1.528, "fast": 1.566}
+SEARCH_FIRST    = {"tt": 1.652, "slow": 1.528, "fast": 1.565}
 SEARCH_SLOPE    = 22e-6
+SEARCH_RESIDUAL = 30e-9
 SEARCH_STEP     = 5e-3
 SEARCH_TRIALS   = 6
 SEARCH_BOUNDS   = (1.0, 3.0)
@@ -195,10 +196,12 @@ def ldo(corner, supply):
 # ------------------------------------------------------------------------------
 # The whole storage domain held at trial voltages, the efficiency bench's
 # search. It shares no run with the characterisation.
-# The first trial sits near the corner's steady point, and the second is a
-# Newton step from it along the net current's fall of about 22 uA/V, so that
-# the secant root usually lands within the search step of the second trial
-# and the search ends after two. Another corner starts as tt does.
+# The first trial sits at the corner's steady point as last found. If its net
+# current is within 30 nA, the root is a Newton step from it along a fall of
+# 22 uA/V. The slope met lies between 16 uA/V (slow) and 30 uA/V (fast), so
+# that step is at most 0.5 mV off the root. Otherwise the second trial is
+# that Newton step, and secant steps follow. Another corner starts as tt
+# does.
 
 def reference(corner):
     states, currents = {}, {}
@@ -214,10 +217,14 @@ def reference(corner):
         currents[voltage] = measure.average(table["time"], table["i(vhold)"], 200e-9, 300e-9)
         return currents[voltage]
 
+    first = SEARCH_FIRST.get(corner.name, SEARCH_FIRST["tt"])
+    current = net_current(first)
+    step = current / SEARCH_SLOPE
+    if abs(current) < SEARCH_RESIDUAL:
+        return {"vstore": first + step, "det": states[first], "trials": [(first, current)]}
+
     # A Newton step shorter than the search step is lengthened to it, as the
     # secant through two close trials would follow the averages' noise.
-    first = SEARCH_FIRST.get(corner.name, SEARCH_FIRST["tt"])
-    step = net_current(first) / SEARCH_SLOPE
     if abs(step) < SEARCH_STEP:
         step = math.copysign(SEARCH_STEP, step)
     low, high = SEARCH_BOUNDS
