@@ -137,10 +137,99 @@ that need them, locked rows first, so ``system`` starts with the efficiency
 and sensitivity runs, and ``coldstart``, ``surge`` and ``brownout`` lead the
 own rows.
 
-The switch-width fault stays on ``core_efficiency``, now about 2 to 4
-minutes a corner. ``rectifier_stage`` builds its stage in its own deck and
-does not see the slip, so it cannot catch it. The detector fault reruns
-``detector``, which the coarser step made cheaper.
+``lv_stress`` no longer lets the store run free for 1.5 us. Its held search
+stops once the log of the rectifier's supply over the clamp current is
+within 0.05 (a net current of 5% of the supply, about 1.5 mV of ``vstore``),
+and the clamped voltage and the lv terminal pairs are read from that last
+trial over its final 100 ns. The first trial is held at the corner's
+clamped voltage as last found (2.101, 2.126 and 2.142 V at slow, tt and
+fast), so each corner met the residual at its first trial. Started 46 mV
+low at tt, the search took four trials and gave 2.12631 and 1.10444 V.
+
+The model's transistor reference starts at the corner's steady point as
+last found (1.652, 1.528 and 1.565 V) and ends there if the net current is
+within 30 nA, with a Newton step along 22 uA/V that lies at most 0.5 mV from
+the root. Otherwise a Newton step gives the second trial and secant steps
+follow as before. The storage staircase runs at a maximum step of 0.1 us
+instead of 50 ns, which moved both detector thresholds by less than 0.01 mV
+at tt and slow, and the LDO runs at 100 ns instead of 10 ns, which moved the
+release by less than 1 mV and the slew by less than 0.3%.
+
+``clamp_leak`` sweeps in 5 mV steps instead of 1 mV. At slow every point
+below about 1.67 V fails Newton, gmin and source stepping and is found by a
+transient operating point, about 2 s a point.
+
+The switch-width fault is aimed at a new row of signoff/core.toml,
+``core_charge``, the charge current of the drawn core at 1.73 V with the
+limit of ``charge_current`` (at least 14.5 uA), here at every corner. Its
+bench is the first trial of ``core_efficiency`` alone. With the slip the
+current falls from 19.995 to 13.106 uA at tt, so the row catches it in one
+held trial of 59 s, where ``core_efficiency`` took three trials and 164 s. The row holds at 19.995,
+16.425 and 16.607 uA (tt, slow, fast) and adds about 1 minute a corner.
+``rectifier_stage`` builds its stage in its own deck and does not see the
+slip, so it cannot catch it. The detector fault reruns ``detector``, which
+the coarser step made cheaper.
+
+The table below gives the time of each changed bench run alone (other work
+shared the machine) and its figures before and after, at tt unless stated.
+Each figure moved by less than a tenth of its margin, given in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+     - Figures, before then after
+     - Tenth of the margin
+   * - ``lv_stress``
+     - 681
+     - 76
+     - ``vstore_max_v`` 2.12654 and 2.12606 V, ``lv_pair_max_v`` 1.10812 and
+       1.10439 V (xmp3 ds in both)
+     - 7.3 mV, 54 mV
+   * - ``model``
+     - 458
+     - 237
+     - ``vstore_error_pct`` 0.0525 and 0.0586%, ``model_vstore_v`` 1.65076 V
+       in both, ``transistor_vstore_v`` 1.65163 and 1.65173 V
+     - 0.49 points
+   * - ``model``, slow
+     - 432
+     - 242
+     - ``vstore_error_pct`` 0.2556 and 0.2584%, ``model_vstore_v`` 1.52427 V
+       in both, ``transistor_vstore_v`` 1.52818 and 1.52822 V
+     - 0.47 points
+   * - ``clamp_leak``, slow
+     - 569
+     - 73
+     - ``leak_na`` 5.2478 and 5.2422 nA, ``knee_v`` 1.993962 and 1.993880 V
+     - 4.5 nA, 0.55 mV
+   * - ``clamp_leak``
+     - 2
+     - 2
+     - ``leak_na`` 8.9402 and 8.9405 nA, ``knee_v`` 2.014379 and 2.014313 V
+     - 4.1 nA, 2.6 mV
+
+At slow and fast the new ``lv_stress`` took 72 and 69 s, with ``vstore``
+at 2.10105 and 2.14206 V and the largest pair at 1.11974 V (xmn1 ds) and
+1.09666 V (xmp3 ds). ``model`` at fast took 231 s against 437 s, with
+an error of 0.1180 and 0.1205% (``transistor_vstore_v`` 1.56494 and
+1.56498 V). ``clamp_leak`` at fast read 25.062 and
+25.063 nA and a knee of 2.021456 and 2.021352 V.
+
+Scaled by these standalone ratios, ``lv_stress``, ``model``, ``clamp_leak``
+at slow and the switch-width fault held 95.6 core-minutes in the CI run of
+commit 7ceabd8 and would hold about 32 with the new ``core_charge`` rows, a
+cut of about 64 core-minutes. The fault's runs at slow and fast and the
+``lv_stress`` runs there, which were not timed before, are scaled as at tt.
+This is an estimate until the next clean-clone run.
+
+A split of the level shifter run into a 6 us run at 20 ns for the two fast
+ramps and a 50 us run at 50 ns for the slow ramp saved only 4% (11.75
+against 12.18 s at tt), because the step control already takes about 2300
+points over the 50 us, and was not kept.
 
 4 Floor
 =======

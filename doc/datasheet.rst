@@ -409,8 +409,9 @@ in signoff/pending, which CI prints.
   synchronous (doc/plan_changes.rst, section 1).
 
 The planted circuit fault that moves the model's figure (rectifier NMOS
-switches at a tenth of their width) is caught by the core's efficiency row,
-not by the model's own row. The model is characterised from the same circuit and
+switches at a tenth of their width) is caught by the core's charge-current
+row (``core_charge``, 13.1 against at least 14.5 uA at tt), not by the
+model's own row. The model is characterised from the same circuit and
 follows the slip, so its error moves only from 0.09 to 0.95 % at tt (``model``
 bench on the patched copy, extracted core).
 

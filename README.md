@@ -204,7 +204,7 @@ The rows that are not met are listed with their figures in signoff/pending,
 together with the parts not built yet. Four faults are planted, each a
 patch that `signoff run` applies to a copy: the rectifier's NMOS switches
 drawn at 0.8 um instead of 8 um in schematic and layout
-(tests/faults/rectifier_switch_width.patch, caught on core_efficiency in
+(tests/faults/rectifier_switch_width.patch, caught on core_charge in
 signoff/core.toml), the detector's top divider device
 drawn at 2 um instead of 20 um in schematic and layout
 (tests/faults/detector_divider_width.patch, caught on detector_rising), a
