@@ -164,7 +164,8 @@ The switch-width fault is aimed at a new row of signoff/core.toml,
 limit of ``charge_current`` (at least 14.5 uA), here at every corner. Its
 bench is the first trial of ``core_efficiency`` alone. With the slip the
 current falls from 19.995 to 13.106 uA at tt, so the row catches it in one
-held trial of 59 s, where ``core_efficiency`` took three trials and 164 s. The row holds at 19.995,
+held trial of 59 s, where ``core_efficiency`` took three trials and 164 s.
+At slow and fast the slip reads 11.125 and 10.145 uA, caught there too. The row holds at 19.995,
 16.425 and 16.607 uA (tt, slow, fast) and adds about 1 minute a corner.
 ``rectifier_stage`` builds its stage in its own deck and does not see the
 slip, so it cannot catch it. The detector fault reruns ``detector``, which
