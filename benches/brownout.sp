@@ -94,7 +94,7 @@ rclk         clk_src clk  1k
 * The sequencer's logic runs by co-simulation behind a kit buffer on the rail
 * (benches/sequencer_cosim.sp). Only this run places it, so Icarus serves the
 * deck's one run of the logic.
-xdut         rf vstore vldo rst_n gnd  eucrad_power
+xdut         rf vstore vldo rst_n pgood gnd  eucrad_power
 xseq         clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad        rf gnd  cparasitic  c=60f
 

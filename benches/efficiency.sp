@@ -52,7 +52,7 @@ vclk     clk 0  0
 * the logic stays in reset in every run, so it is left out (seq_cosim = 0;
 * Icarus could serve one run of the deck only) and the buffer holds pgood low.
 .param seq_cosim = 0
-xdut     rf vstore vldo rst_n gnd  eucrad_power
+xdut     rf vstore vldo rst_n pgood gnd  eucrad_power
 xseq     clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad    rf gnd  cparasitic  c=60f
 

@@ -29,6 +29,7 @@ xldo        vstore det vref ib_ldo vldo 0                 ldo
 vrail_meter vldo rail  0
 xshifter    det det_b ib_ls rail rst_n 0                  level_shifter
 xsequencer  clk rst_n pgood rail 0                        sequencer
+xhold       vstore det_b rst_n pgood 0                    pgood_hold
 
 * rectifier's draw on a second core
 * vsense is grounded as well as the bias inputs. With vsense at vstore, the

@@ -43,7 +43,7 @@ rclk     clk_src clk  1k
 * The macro without its sequencer, whose logic runs by co-simulation behind a
 * kit buffer on the rail (benches/sequencer_cosim.sp); sequencer_tran and
 * quiescent keep the kit-cell sequencer.
-xdut     rf vstore vldo rst_n gnd  eucrad_power
+xdut     rf vstore vldo rst_n pgood gnd  eucrad_power
 xseq     clk rst_n pgood vldo gnd  sequencer_cosim
 xcpad    rf gnd  cparasitic  c=60f
 

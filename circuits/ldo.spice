@@ -27,6 +27,10 @@ xmboost_s common  en      boost_s gnd     sg13_hv_nmos  w=4u    l=0.5u
 * The boost node is held at vstore while disabled, so the boost is on from the
 * first instant of en. The tap transistor pulls it down once fb passes about
 * 0.71 V (rail near 1.0 V).
+* The boost must end only once the pair is balanced. While the rail rises, the
+* first stage's current flows through Rz, and cutting the tail early lifts the
+* gate by that drop: the rail fell by 55 mV and took 3 us to recover. xcboost
+* slows the fall of boost, so the boost ends 2 to 5 us after the trip.
 
 xmpd_n   pd_s    ib_ldo  gnd     gnd     sg13_hv_nmos  w=1u    l=4u
 xmpd_s   pd      en      pd_s    gnd     sg13_hv_nmos  w=1u    l=0.5u
@@ -35,6 +39,7 @@ xmpd_off pd      en      vstore  vstore  sg13_hv_pmos  w=0.5u  l=0.5u
 xmpull   boost   pd      vstore  vstore  sg13_hv_pmos  w=0.5u  l=4u             $ 25 nA
 xmsense  boost   fb      gnd     gnd     sg13_hv_nmos  w=0.5u  l=10u            $ long L sets the trip
 xmpreset boost   en      vstore  vstore  sg13_hv_pmos  w=0.5u  l=0.5u
+xcboost  boost   gnd     cap_cmim  w=10u  l=10u                                   $ 0.15 pF
 
 * ==============================================================================
 * First stage
