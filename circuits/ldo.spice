@@ -39,7 +39,7 @@ xmpd_off pd      en      vstore  vstore  sg13_hv_pmos  w=0.5u  l=0.5u
 xmpull   boost   pd      vstore  vstore  sg13_hv_pmos  w=0.5u  l=4u             $ 25 nA
 xmsense  boost   fb      gnd     gnd     sg13_hv_nmos  w=0.5u  l=10u            $ long L sets the trip
 xmpreset boost   en      vstore  vstore  sg13_hv_pmos  w=0.5u  l=0.5u
-xcboost  boost   gnd     cap_cmim  w=10u  l=10u                                   $ 0.15 pF
+xcboost  boost   gnd     cap_cmim  w=10u  l=10u                                   $ 0.15 pF, ends the boost with the pair balanced
 
 * ==============================================================================
 * First stage

@@ -295,6 +295,20 @@ libraries.
      - 8
      - 8
      - 8
+   * - Highest ``pgood`` before the release, rail rising from 0 V (mV)
+     - ``pgood_hold``
+     - schematic
+     - at most 100
+     - 0.40
+     - 0.30
+     - 0.18
+   * - Clock edges, release to ``pgood``, sequencer on the LDO's rail
+     - ``pgood_hold``
+     - schematic
+     - exactly 8
+     - 8
+     - 8
+     - 8
    * - Model ``vstore`` against the extracted transistors, -10 dBm, 80 kohm (%)
      - ``model``
      - model, extracted core
@@ -356,7 +370,27 @@ Clock edges, release to ``pgood``   8       8       8
 =================================== ======= ======= =======
 
 The detector decides 2.08, 2.40 and 1.72 us after the crossing (tt, slow,
-fast), so ``pgood`` at slow rises 0.25 us before the 10 us mark. The plot is
+fast), so ``pgood`` at slow rises 0.25 us before the 10 us mark.
+
+While the rail is too low for the sequencer's flip-flops to take their
+reset, their outputs float up to a few hundred millivolts. ``pgood`` is
+therefore held at ground from the storage domain by ``pgood_hold``, a latch
+on ``vstore`` that ``det_b`` sets and ``rst_n`` clears, and an hv NMOS clamp
+on the pin. The ``pgood_hold`` bench powers the reference, LDO, level shifter,
+hold and kit-cell sequencer from a held ``vstore``, steps ``det`` behind
+10 kohm and gives the following figures (``signoff sim``, schematic).
+
+=================================== ======= ======= =======
+Figure                              tt      slow    fast
+=================================== ======= ======= =======
+Highest ``pgood`` before release    0.40 mV 0.30 mV 0.18 mV
+``rst_n`` released (us)             0.51    0.92    0.45
+``vldo`` from 0.9 to 1.12 V (us)    0.52    0.88    0.31
+Clock edges, release to ``pgood``   8       8       8
+=================================== ======= ======= =======
+
+Without the hold, the same bench showed 158, 121 and 110 mV on ``pgood``
+before the release. The plot is
 drawn by scripts/plot_system.py from the tt run made before the detector's
 re-route (``pgood`` at 9.25 us), and was not redrawn since.
 

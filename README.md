@@ -65,9 +65,10 @@ The blocks are one subcircuit a file under `circuits/`.
 | `ldo`           | circuits/ldo.spice            | Two-stage Miller LDO with boosted start             |
 | `clamp`         | circuits/clamp.spice          | Divider tap against `vref`, hv NMOS shunt           |
 | `level_shifter` | circuits/level_shifter.spice  | `det` to `rst_n`, held low while the rail rises     |
+| `pgood_hold`    | circuits/pgood_hold.spice     | `pgood` held low from `det_b` until `rst_n` rises   |
 | `sequencer`     | logic/sequencer.sv            | Reset synchroniser, edge counter, clock gate        |
 | `eucrad`        | circuits/eucrad.spice         | Top level, joins the blocks                         |
-| `eucrad_power`  | circuits/eucrad.spice         | Every block but the sequencer, `rst_n` as a port    |
+| `eucrad_power`  | circuits/eucrad.spice         | Every block but the sequencer, `rst_n` and `pgood` as ports |
 
 ## 3 Results
 
