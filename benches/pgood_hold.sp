@@ -5,10 +5,8 @@ Power-good through the rail's rise, kit-cell sequencer
 
 * supply and bias
 * The detector's outputs are stood in for by edges behind 10 kohm, loaded with
-* 100 fF. With the wire's 15 fF alone, runs stopped at clock edges with
-* 'timestep too small' at det. The reference starts from the operating point,
-* and its bias outputs for the detector and the clamp are loaded as those
-* blocks load them.
+* 100 fF. The reference starts from the operating point, and its bias outputs
+* for the detector and the clamp are loaded as those blocks load them.
 vstore        vstore  0       {vdd}
 vdet          det_s   0       pwl(0 0 200n 0 300n {vdd})
 rdet          det_s   det     10k
@@ -40,11 +38,13 @@ xcw_clk       clk     0       cparasitic  c=5f
 
 .ic v(det)=0 v(det_b)={vdd} v(vldo)=0 v(rst_n)=0 v(pgood)=0
 
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13 vntol=1e-7
 
 .control
 set num_threads=1
-* A 1 Tohm shunt on every node, as in the power-up run, draws picoamperes.
+* Runs stopped at clock edges with 'timestep too small' at det, at tt and
+* slow, with and without the hold. The load on det, the tighter abstol and
+* vntol and a 1 Tohm shunt on every node together let every corner through.
 option rshunt=1e12
 save v(vldo) v(rst_n) v(pgood) v(clk)
 tran 2n 8u 0 5n
