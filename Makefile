@@ -5,7 +5,7 @@
 CONFIG  := signoff/eucrad.toml
 BENCHES := efficiency sensitivity system detector ripple ldo_ac refstart quiescent \
            coldstart clamp_ac clamp_step rail ldo_enable level_shifter sequencer_tran \
-           lv_stress
+           lv_stress pgood_hold
 CORNERS := tt slow fast
 BENCH   ?= system
 CORNER  ?= tt
