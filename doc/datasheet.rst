@@ -373,7 +373,7 @@ The detector decides 2.08, 2.40 and 1.72 us after the crossing (tt, slow,
 fast), so ``pgood`` at slow rises 0.25 us before the 10 us mark.
 
 While the rail is too low for the sequencer's flip-flops to take their
-reset, their outputs float up to a few hundred millivolts. ``pgood`` is
+reset, their outputs can rise to about 0.3 V. ``pgood`` is
 therefore held at ground from the storage domain by ``pgood_hold``, a latch
 on ``vstore`` that ``det_b`` sets and ``rst_n`` clears, and an hv NMOS clamp
 on the pin. The ``pgood_hold`` bench powers the reference, LDO, level shifter,

@@ -337,8 +337,14 @@ schematic).
        ends ``vldo`` dips and climbs back over about 3 us.
      - ``pgood`` held low from the rail's first volts, and the boost ending
        nearer the final rail.
-     - Not mended. ``system`` prints ``pgood_pre_release_v`` and
-       ``t_vldo_0912_us``. With the logic co-simulated the first reads the
-       kit buffer alone (0.060, 0.068 and 0.049 V), while the same deck with
-       the kit-cell sequencer gave 0.309 V at 4.87 us at tt. The rail takes
-       1.47, 0.81 and 0.94 us from 0.9 to 1.12 V (tt, slow, fast).
+     - Mended. ``pgood_hold`` (a latch on ``vstore`` set by ``det_b`` and
+       cleared by ``rst_n``, with an hv NMOS clamp on the pin) holds
+       ``pgood`` low, and a 0.15 pF capacitor on the boost node ends the
+       boost only once the input pair is balanced. The ``pgood_hold`` bench
+       with the kit-cell sequencer reads 0.40, 0.30 and 0.18 mV on ``pgood``
+       before the release (tt, slow, fast), against 158, 121 and 110 mV
+       without the hold. In the ``ldo_enable`` deck the rail falls by at most 6 mV
+       after the boost, where it fell by 55, 36 and 30 mV. ``system`` at tt
+       (``signoff sim``, extracted core) reads 0.08 mV before the release
+       and 0.49 us from 0.9 to 1.12 V, which took 1.47 us. Slow and fast of
+       ``system`` were not rerun.

@@ -176,10 +176,14 @@ start, 20 mV below the threshold that the same deck measures on an idle
 The decision took 2.08 and 1.72 us after the crossing at tt and fast. At
 slow `det` was high from the start, because with the RF applied it rises
 below the threshold that the deck measured on its idle ramp, so the crossing
-and the decision time have no figure there. With the kit-cell sequencer,
-`pgood` showed a 0.3 V pulse at tt while the rail passed about 0.4 V, before
-the flip-flops' reset took hold. With the logic co-simulated only the kit
-buffer shows, up to 0.06 V (doc/design_review.rst, R24). The power-up part
+and the decision time have no figure there. In that run `pgood`
+was not yet held while the rail rose, and the kit-cell sequencer showed a
+0.3 V pulse at tt. `pgood_hold` now holds the pin low from `det_b` until
+`rst_n` rises, and the LDO's boost ends only once its input pair is balanced,
+so the rail no longer dips after it. On these blocks the tt power-up
+(`signoff sim`, extracted core, other blocks schematic) reads 0.08 mV on
+`pgood` before the release and 0.49 us from 0.9 to 1.12 V of rail, with
+`pgood` high at 8.75 us (doc/design_review.rst, R24). The power-up part
 of the run uses a relative tolerance of 1e-3 to fit CI (doc/design_review.rst,
 section 2).
 
