@@ -107,8 +107,8 @@ meas tran t_pgood     when v(pgood)=0.6 rise=1
 * highest pgood before the release of rst_n, and the rail's climb from 0.9 V
 * to the bottom of its window (R24)
 * With the logic co-simulated, pgood before the release shows the kit buffer
-* alone. The pulse of the kit-cell flip-flops on a rising rail appears only
-* with the kit-cell sequencer in place (0.309 V at tt).
+* against pgood_hold's clamp. The pgood_hold bench holds the clamp against the
+* kit-cell flip-flops on a rising rail.
 meas tran pgood_pre_release_v max v(pgood) from=0 to=$&t_release
 meas tran t_vldo112   when v(vldo)=1.12 rise=1
 let t_vldo_0912_us = (t_vldo112 - t_vldo09)*1e6
