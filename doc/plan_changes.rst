@@ -89,3 +89,16 @@ held near its trip by two minimal followers, so that node never swings to a
 rail. A NAND of the comparator, ``ref_ok`` and a bias-present flag forms
 ``det_b``. The detector draws 194 nA at 1.8 V and tt.
 
+
+5 Power-good hold
+=================
+
+The plan lets the sequencer's reset keep power-good low until release. The
+kit's flip-flops take their reset only once the rail passes about 0.5 V, so
+while the rail rises their output floats to 0.1 to 0.3 V, and a block on the
+rail could read that as high. A small latch on ``vstore`` (``pgood_hold``)
+therefore holds the pin low with an hv NMOS clamp. ``det_b`` sets the latch
+before the rail starts, and ``rst_n`` clears it at release, so the hold also
+returns in a brown-out. Neither state of the latch draws current. The macro's
+power block ``eucrad_power`` gains the ``pgood`` port, on which the clamp
+acts.
