@@ -10,7 +10,7 @@ EUCRAD sensitivity at -18 dBm
 
 .param pin_dbm = -18
 .param vtrial  = 1.6
-.param guess   = {vdd < 1.6 ? 0.378 : (vdd > 2.0 ? 1.103 : 1.150)}
+.param guess   = {vdd < 1.6 ? 0.378 : (vdd > 2.0 ? 0.952 : 0.836)}
 
 * steady point of the corner as last found (V)
 * The corners differ in vdd, which this deck does not use otherwise, so vdd
@@ -55,6 +55,18 @@ xcpad    rf gnd  cparasitic  c=60f
 * the held vstore passes the rising threshold, and the LDO current then counts.
 .ic v(xdut.det)=0 v(vldo)=0 v(rst_n)=0
 
+* reference started
+* At most trial voltages the operating point fails gmin and source stepping,
+* and the transient fallback leaves the reference part-way through its start,
+* with the kick on and vref at 0.2 to 0.7 V, drawing about 0.5 uA less than
+* the started reference. Where Newton converges it finds the started state, so
+* held trials between 1.02 and 1.15 V fell in either state. These lines hold
+* the state of a reference that started long ago (kick capacitor charged, unit
+* gate and vref at their tt values, vref kept below the trial voltage), with
+* which the operating point converges.
+.ic v(xdut.xreference.kick_g)={vtrial} v(xdut.xreference.g)={min(0.51, vtrial - 0.3)}
+.ic v(xdut.vref)={min(0.86, vtrial - 0.03)}
+
 .options method=gear reltol=1e-4 chgtol=1e-16
 
 .control
@@ -71,11 +83,14 @@ save i(vhold)
 * (Illinois form while bracketed). i(vhold) is the net current into vstore.
 * Trials stay within 0.3 to 3.0 V.
 
-* At tt the net current fell by 0.4 uA between 1.1497 and 1.1513 V, so the
-* search stops either once that current is within 30 nA or once a sign change
-* is held within 10 mV, and gives up after five trials. The margin is then known
-* to 10 mV, against a distance of about 0.6 V to the row's limit. The assumed
-* slope is that of the step, so that trial 2 lands a few mV away.
+* With the reference started, the net current at tt is negative from 0.85 to
+* 1.15 V and crosses zero near 0.836 V, where it falls by about 4 uA/V. At
+* fast it crosses near 0.952 V, and at slow the steady point lies below the
+* voltage at which the reference runs. The search stops either once that
+* current is within 30 nA or once a sign change is held within 10 mV, and
+* gives up after five trials. The margin is then known to 10 mV, against a
+* distance of at least 0.8 V to the row's limit. The assumed slope of 40 uA/V
+* keeps trial 2 within a few mV of trial 1.
 
 let guess_v   = @vguess[dc]
 set guess     = $&guess_v
