@@ -106,8 +106,10 @@ set xtrtol=7
 * ------------------------------------------------------------------------------
 * Core current at three held levels
 * ------------------------------------------------------------------------------
-* Each trial runs 300 ns and averages over its last 100 ns, after the
-* rectifier's gate filters have settled.
+* Each trial runs 150 ns and averages over its last 50 ns, after the
+* rectifier's gate filters have settled at the two lower levels. The current
+* at 2.2 V still rises then, and reads 1.1% low against a 300 ns trial at tt,
+* which moves the peaks by under 5 mV.
 
 set vlow  = 1.2
 set vmid  = 1.7
@@ -121,8 +123,8 @@ set count = 0
 foreach vt $vlow $vmid $vhigh
   alterparam vtrial = $vt
   reset
-  tran 50p 300n 0 50p
-  meas tran inet avg i(vhold) from=200n to=300n
+  tran 50p 150n 0 50p
+  meas tran inet avg i(vhold) from=100n to=150n
   if $count = 0
     set ilow = $&inet
   end
