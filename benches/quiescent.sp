@@ -52,13 +52,14 @@ rclk     clk_src clk  1k
 .control
 set num_threads=1
 save v(det) v(pgood) v(vldo) i(vstore) i(vrect) i(vrail_meter)
-tran 5n 30u 0 20n
+* The averages span 20 clock periods from 10 us.
+tran 5n 20u 0 20n
 
-meas tran iq_avg   avg i(vstore)       from=10u to=30u
-meas tran rect_avg avg i(vrect)        from=10u to=30u
-meas tran rail_avg avg i(vrail_meter)  from=10u to=30u
-meas tran det_end  find v(det)   at=30u
-meas tran pgood_end find v(pgood) at=30u
+meas tran iq_avg   avg i(vstore)       from=10u to=20u
+meas tran rect_avg avg i(vrect)        from=10u to=20u
+meas tran rail_avg avg i(vrail_meter)  from=10u to=20u
+meas tran det_end  find v(det)   at=20u
+meas tran pgood_end find v(pgood) at=20u
 let iq_ua   = (rect_avg - iq_avg)*1e6
 let rect_ua = -rect_avg*1e6
 let rail_ua = rail_avg*1e6
