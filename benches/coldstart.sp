@@ -13,7 +13,7 @@ EUCRAD cold start from 0 V at -10 dBm
 .param ramp_on  = 1
 .param stair_on = 0
 .param vtop     = 1.70
-.param tstep    = 0.3u
+.param tstep    = 0.5u
 .param tedge    = 20n
 
 * RF source and off-chip match
@@ -85,16 +85,15 @@ alter rdrive = 1
 * system.sp does, which takes it from about 24 to 10 minutes at tt. It reads
 * net_ua_min low (12.8 against 15.9 uA at 1e-4, tt), so the row errs safe.
 option reltol=1e-3
-tran 10p 1.8u 0 50p uic
+tran 10p 3u 0 50p uic
 
 * Each level is judged over its second half, after the edge's charge spike.
-* The rectifier settles within 100 ns of a step, so 0.3 us levels suffice.
 let det_high_steps = 0
 let net_ua_min = 1e6
 let k = 0
 while k < 6
-  let t_from = (k + 0.5)*0.3e-6
-  let t_to   = (k + 1)*0.3e-6 - 1e-9
+  let t_from = (k + 0.5)*0.5e-6
+  let t_to   = (k + 1)*0.5e-6 - 1e-9
   meas tran level avg v(vstore) from=$&t_from to=$&t_to
   meas tran net   avg i(vmeter) from=$&t_from to=$&t_to
   meas tran detmax max v(xdut.det) from=$&t_from to=$&t_to
