@@ -232,17 +232,134 @@ ramps and a 50 us run at 50 ns for the slow ramp saved only 4% (11.75
 against 12.18 s at tt), because the step control already takes about 2300
 points over the 50 us, and was not kept.
 
+In a second round the held trials of ``surge`` and the run of
+``quiescent`` were shortened. ``surge`` holds each of its three levels for
+150 ns instead of 300 ns and averages the core's current over the last
+50 ns. The two lower
+levels settle within 100 ns, and the current at 2.2 V still rises then and
+reads 1.1% low (127.75 against 129.13 uA at tt), which moves the peaks by
+under 5 mV. ``quiescent`` runs 20 us instead of 30 us and averages over
+the 20 clock periods from 10 to 20 us.
+
+``sensitivity`` gave no figure at tt because its held trials fell in two
+states of the reference. At most trial voltages the operating point fails
+gmin and source stepping, and ngspice's transient fallback leaves the
+reference part-way through its start, with the kick on and ``vref`` at 0.2
+to 0.7 V. Where Newton converges it finds the started reference, which draws
+about 0.5 uA more, so the net current jumped between neighbouring trials
+(EUCRAD design failures). The deck now sets the kick capacitor, the unit
+gate and ``vref`` of a started reference with ``.ic``, and the operating
+point then converges at every corner. With the reference started, the net
+current at tt is negative from 0.85 to 1.15 V and crosses zero near
+0.836 V. The search starts at the corner's root as now found (0.836 V at tt,
+0.952 V at fast, 0.378 V at slow, where the reference does not run) and
+ends on its first trial at every corner. The figure at fast moves from
+-0.647 to -0.798 V, because its old trial at 1.103 V had the half-started
+reference. The row is a stretch row and its limit is not near.
+
+Three levers were tried and not kept. The cold start's staircase at 0.3 us
+a level instead of 0.5 us, judged over each level's second half, took 158
+instead of 277 s at tt and read the least net current as 12.240 against
+12.803 uA there and 10.937 against 11.9 uA at slow, but at fast its top level
+(1.736 V) read -68.8 against 7.3 uA, because the current there still
+settles 150 ns after the step. ``brownout`` held for 150 ns read its
+currents 0.8% and 1.3% low at tt and moved the first rise's peak from
+2.1379 to 2.1325 V, within a tenth of the margin at tt (6.2 mV), but at slow
+that row stands 9 mV over its limit, where a tenth of the margin is 0.9 mV.
+The detector fault was tried against the nominal run alone, which a row
+without samples would give: the slip reads 1.8518, 1.8212 and 1.9031 V
+(tt, slow, fast) against at most 1.85 V, so it would go uncaught at slow,
+and the fault keeps its 60 mismatch runs.
+
+The table below gives the time of each bench changed in this round, run
+alone, and its figures before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+     - Figures, before then after
+     - Tenth of the margin
+   * - ``sensitivity``
+     - 296
+     - 61
+     - no figure after five trials, then ``margin_v`` -0.9136 V
+       (``vstore`` 0.8364 V) after one
+     - stretch
+   * - ``sensitivity``, slow
+     - 87
+     - 64
+     - ``margin_v`` -1.37201 V in both, one trial
+     - stretch
+   * - ``sensitivity``, fast
+     - 56
+     - 58
+     - ``margin_v`` -0.64707 and -0.79795 V, one trial
+     - stretch
+   * - ``surge``
+     - 167
+     - 104
+     - ``vstore_peak_v`` 2.4716 and 2.4669 V, ``vldo_peak_v`` 1.5032 and
+       1.5014 V, ``t_pgood_us`` 40.755 and 40.754
+     - 27 mV, 22 mV
+   * - ``quiescent``
+     - 180
+     - 128
+     - ``iq_ua`` 3.2363 and 3.2250 uA, ``rail_ua`` 0.0861 and 0.0863 uA,
+       ``rect_ua`` 1.5949 uA, ``det`` and ``pgood`` 1 in both
+     - 26 nA
+
+At slow and fast the new ``surge`` read peaks of 2.6154 and 2.2988 V on
+``vstore`` and 1.5965 and 1.3888 V on ``vldo``, against 2.616, 2.302, 1.597
+and 1.390 V before (tenths of the margin 42, 10, 32 and 11 mV), in 104 s at
+slow.
+
+Scaled by these standalone ratios, the second round takes about 11
+core-minutes from the CI run of commit 7ceabd8, on top of the first round's
+64. This is an estimate until the next clean-clone run.
+
 4 Floor
 =======
 
 ``system`` sets the floor of the wall time. Its 10 us of 900 MHz transient
 at a 50 ps step took 19.3 to 19.7 minutes a corner in the CI run, and 15.6
-minutes at tt alone on an idle machine. The levers that remain are the
-queue behind it and the share of the other benches: ``lv_stress`` (11 to 12
-minutes a corner, its 1.5 us free run at 0 dBm), ``model`` (about 9 minutes
-a corner, most of it the storage staircase at a 50 ns step and the
-transistor reference's three held trials) and ``clamp_leak`` at slow
-(10 minutes). None of them was shortened in this run.
+minutes at tt alone on an idle machine. With both rounds the CPU time is
+estimated at about 160 minutes, still over the budget of 150.
+
+The shares that remain, in core-minutes over the three corners of the CI
+run, are listed in the table below with the reason that each was not cut
+further.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Minutes
+     - Reason
+   * - ``coldstart``
+     - 16.4
+     - Its staircase at 50 ps is most of the run, and at fast the top level
+       does not settle within 0.3 us.
+   * - ``level_shifter``
+     - 12.1
+     - 60 mismatch runs, whose step control already takes about 2300
+       points over the slow ramp.
+   * - ``detector`` and its fault
+     - 11.9
+     - 60 mismatch runs each. The fault is caught at slow only by its
+       samples.
+   * - ``brownout``
+     - 9.4
+     - Its held trials at -10 dBm settle more slowly than at 0 dBm, and its
+       peak at slow stands 9 mV over the limit.
+   * - ``surge``
+     - about 6.9
+     - Its three held trials of 150 ns and the macro's 70 us run.
+   * - ``sequencer_tran``
+     - 3.0
+     - 7 us of the kit-cell sequencer at 0.5 ns, not tried.
 
 5 Typical power-up run
 ======================
