@@ -261,8 +261,10 @@ Three levers were tried and not kept. The cold start's staircase at 0.3 us
 a level instead of 0.5 us, judged over each level's second half, took 158
 instead of 277 s at tt and read the least net current as 12.240 against
 12.803 uA there and 10.937 against 11.9 uA at slow, but at fast its top level
-(1.736 V) read -68.8 against 7.3 uA, because the current there still
-settles 150 ns after the step. ``brownout`` held for 150 ns read its
+(1.736 V) read -68.8 against 7.3 uA. With the top level alone kept at
+0.5 us it read -91.4 uA at fast (12.662 uA at tt), so the macro's draw there
+follows the time since the start of the staircase (1.5 against 2.5 us), not
+the time since the step. ``brownout`` held for 150 ns read its
 currents 0.8% and 1.3% low at tt and moved the first rise's peak from
 2.1379 to 2.1325 V, within a tenth of the margin at tt (6.2 mV), but at slow
 that row stands 9 mV over its limit, where a tenth of the margin is 0.9 mV.
@@ -341,7 +343,7 @@ further.
    * - ``coldstart``
      - 16.4
      - Its staircase at 50 ps is most of the run, and at fast the top level
-       does not settle within 0.3 us.
+       draws up to 100 uA when it is reached sooner.
    * - ``level_shifter``
      - 12.1
      - 60 mismatch runs, whose step control already takes about 2300
