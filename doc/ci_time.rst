@@ -343,7 +343,7 @@ further.
    * - ``coldstart``
      - 16.4
      - Its staircase at 50 ps is most of the run, and at fast the top level
-       draws up to 100 uA when it is reached sooner.
+       draws about 100 uA when it is reached sooner.
    * - ``level_shifter``
      - 12.1
      - 60 mismatch runs, whose step control already takes about 2300
