@@ -582,3 +582,92 @@ core's layout at the same time. The kit's PCell library writes and removes
 fixed files in /tmp while it loads, and one build stopped on a missing
 /tmp/ptap1_code_pre.py, which signoff rightly counted as no catch. The
 layout build now takes a lock (flock), so layouts are built one at a time.
+
+40. Rail dip after the LDO's boost
+----------------------------------
+
+While the rail rises, the first stage's slewing current flows through the
+300 kohm zero resistor. The boost cut the tail at once, so the pass gate
+jumped by that current times Rz (0.3 to 0.4 V), the pass device shut and
+``vldo`` fell by 55, 36 and 30 mV (tt, slow, fast), then took about 3 us to
+reach 1.2 V. A 0.15 pF capacitor on the boost node now slows its fall, so
+the boost ends 2 to 5 us after the trip with the pair balanced, and the dip
+is at most 6 mV. At 0.1 pF up to 9 mV of dip remained, and at 0.29 pF the
+boost stayed on for up to 7.8 us at slow.
+
+41. Power-good pulse while the rail rises
+-----------------------------------------
+
+The kit's flip-flops cannot take their reset below about 0.5 V of rail, so
+their output floated to 0.11 to 0.16 V in the ``pgood_hold`` bench and to
+0.31 V in the power-up with the kit cells. ``pgood_hold``, a latch on
+``vstore`` set by ``det_b`` and cleared by ``rst_n``, now clamps the pin
+below 1 mV until the release (doc/plan_changes.rst, section 5).
+
+42. Power-good hold bench stopped at the detector's edges
+---------------------------------------------------------
+
+The ``pgood_hold`` bench stopped with 'timestep too small' at ``det`` on
+clock edges at tt and slow, with and without the hold. The cause is not
+found. 100 fF on ``det`` and ``det_b``, ``abstol=1e-13``, ``vntol=1e-7`` and
+a 1 Tohm node shunt together let every corner through, and none of them did
+alone.
+
+43. Clamp leakage sweep at slow
+-------------------------------
+
+At slow the 268 points of the 1 mV sweep from 1.40 to about 1.67 V each
+failed Newton, both gmin steppings and source stepping, and a transient
+operating point found each in about 2 s, which was most of the 569 s run.
+``itl2 = 1000`` did not help, and with gmin and source stepping off the
+transient operating point itself stopped. The cause is not found (the 10 pA
+divider under ``gmin = 1e-15`` is a suspect). The sweep now steps by 5 mV,
+which moved the knee by 0.08 mV and took the run to 73 s.
+
+44. Clamped-voltage search without its free run
+-----------------------------------------------
+
+``lv_stress`` now reads its figures from the last held trial once the log
+ratio of supply to clamp current is within 0.05. With a residual of 0.04 the
+tt search ran five trials, because the Illinois halving after the third
+trial sent the fourth to a ratio of 0.0465. The residual is 0.05 (about
+1.5 mV of ``vstore``), and the first trial is held at the corner's last
+clamped voltage.
+
+45. Sensitivity trials in two reference states
+----------------------------------------------
+
+This is the cause of note 38. At most trial voltages the held trial's
+operating point failed gmin and source stepping, and the transient operating
+point that followed left the reference half started, with the kick on,
+``kick_g`` at 0.05 to 0.1 V and ``vref`` at 0.2 to 0.7 V. Where Newton did
+converge (1.05 and 1.15 V at tt) it found the started reference, which draws
+about 0.5 uA more. The trials now set the started state by ``.ic``, and the
+search ends on its first trial at every corner. With the reference running,
+the net current at -18 dBm is negative from 0.85 to 1.15 V at tt, so the
+store stops near 0.84 V and the stretch row is missed by about 0.9 V.
+
+46. Shorter cold-start levels
+-----------------------------
+
+``coldstart`` with 0.3 us levels instead of 0.5 us took 158 instead of 277 s
+at tt and kept its figures within a tenth of the margin at tt and slow. At
+fast the top level (1.736 V) read -68.8 instead of +7.3 uA. The draw at that
+level depends on how soon after the start it is reached (about 100 uA at
+1.5 us, +7.3 uA net at 2.5 us), so the levels stay at 0.5 us.
+
+47. Brown-out trials at 150 ns
+------------------------------
+
+The held trials of ``brownout`` at 150 ns instead of 300 ns read the core's
+current 0.8 and 1.3% low at -10 dBm and moved the peak at tt by 5.4 mV, more
+than a tenth of the slow corner's margin. They stay at 300 ns. The held
+trials of ``surge`` at 0 dBm settle faster and now run 150 ns.
+
+48. Detector fault on a nominal run
+-----------------------------------
+
+The divider-width fault of the detector moves the rising threshold to
+1.8518, 1.8212 and 1.9031 V (tt, slow, fast) on a run without mismatch,
+against at most 1.85 V, so a nominal run would not catch it at slow. The
+fault keeps its 20 samples a corner.
