@@ -671,3 +671,50 @@ The divider-width fault of the detector moves the rising threshold to
 1.8518, 1.8212 and 1.9031 V (tt, slow, fast) on a run without mismatch,
 against at most 1.85 V, so a nominal run would not catch it at slow. The
 fault keeps its 20 samples a corner.
+
+49. Reference held against the store's ramp
+-------------------------------------------
+
+A fifth attempt on R16 found three causes of the strong cold start's
+overshoot, each measured at tt in ``surge``'s conditions:
+
+1. The clamp's vref-side input devices have their drains on ``vstore``.
+   About 97 fF of gate-drain capacitance pushed 6.2 nA into ``vref`` at
+   64 mV/us, two thirds of a unit, and lifted it by 56 mV over a 12.5 us
+   ramp (11 mV without the clamp).
+2. The kick's gate was still at 0.2 V at 34 us, because ``pg`` carries some
+   23 long gates and the core's current came late.
+3. The clamp's tap sat at 0.404 of ``vstore`` on the ramp instead of 3/7,
+   because about 60 fF of gates load the capacitor divider, so the clamp woke
+   at 2.227 V even with ``vref`` forced to 0.86 V.
+
+The reference was given a kick ended by a Schmitt trigger once one unit
+charges a node without capacitor, a re-arm while the flag reads invalid
+(acting only with the kick off, since during the kick it latched the kick on
+and the core ran to 92 nA), a 121 fF capacitor with a mirror that takes the
+ramp's displacement current out of ``vref``, and the valid flag held low for
+about 10 us after the kick. The clamp's capacitor divider was made 10 to 12
+units, three times the capacitance, at a ramp ratio of 0.445. With these
+``surge`` read 1.982, 2.155 and 2.027 V on ``vstore`` and 1.204, 1.218 and
+1.179 V on ``vldo`` (tt, slow, fast, ``signoff sim``, extracted core), so
+both rows were met, and ``refstart``, ``brownout`` at slow, ``detector`` at
+slow with 20 samples, ``quiescent`` and ``efficiency`` at slow kept their
+rows. The change was not taken, for two findings:
+
+- In ``coldstart`` at fast the kick ends with ``vref`` at 0.54 V and the
+  core short of its unit. ``vref`` takes about 140 us to settle, so ``det``
+  rises at 1.33 V on the threshold ramp and the least net current of the
+  staircase is -35.5 uA, which fails ``coldstart_charge``. A 54 fF capacitor
+  on the kick's end node cured it but raised ``surge`` at slow to 2.325 V.
+  Before the flag was held after the kick, ``det`` had also pulsed at
+  1.156 V at slow, when the detector's bias stepped up after the kick.
+- With the Schmitt trigger in the reference, the held operating points of
+  ``lv_stress`` at slow failed gmin and source stepping, and the transient
+  operating point left the reference half started (``vref`` 0.99 V, clamp
+  current 0.96 instead of 130 uA), so that search ended without a figure. An
+  ``.ic`` of the started kick state restored 129.95 uA. Every held-trial
+  bench would need it.
+
+The kick therefore needs an end that waits until ``vref`` has settled without
+lengthening the kick during a surge. The rows ``surge_vstore`` and
+``surge_vldo`` stay open.
