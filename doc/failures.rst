@@ -718,3 +718,22 @@ rows. The change was not taken, for two findings:
 The kick therefore needs an end that waits until ``vref`` has settled without
 lengthening the kick during a surge. The rows ``surge_vstore`` and
 ``surge_vldo`` stay open.
+
+50. Held trials at slow with the kick still on
+----------------------------------------------
+
+In the clean-clone CI run of commit 4f6c20d, ``core_efficiency`` read 29.46%
+at slow, against 28.17% in the run of commit 7ceabd8, and ``efficiency``
+read 28.18%. The charge current at 1.73 V of the held trial was 18.49 uA,
+against 16.43 uA before. Rerun on the same deck, the trial's operating point
+converged with the LDO's new 0.15 pF boost capacitor (note 40) and reached
+the started reference (``vref`` 0.877 V, ``pg`` 0.78 V below ``vstore``).
+Without that capacitor it failed gmin and source stepping, and the transient
+operating point left the kick on (``kick_g`` at 0.16 V, ``pg`` 0.21 V below
+``vstore``, ``vref`` 0.955 V), drawing about 2 uA more. The two trials of
+``efficiency`` at slow still fall back that way in the macro's
+configuration. The slow efficiency figures of the earlier runs therefore
+come from a half-started reference and are low by about 1.3 points. The held
+trials of ``efficiency``, ``core_efficiency``, ``core_charge``, ``lv_stress``,
+``surge`` and ``brownout`` need the started state set by ``.ic``, as
+``sensitivity`` has (note 45). That is not yet done.

@@ -73,7 +73,7 @@ The blocks are one subcircuit a file under `circuits/`.
 ## 3 Results
 
 Every figure below comes from ngspice, through the clean-clone CI run of
-commit 7ceabd8 (`signoff run`, doc/ci_time.rst), on the blocks as committed, with the
+commit 4f6c20d (`signoff run`, doc/ci_time.rst), on the blocks as committed, with the
 kit's corners: tt at 27 C, slow (ss, 0 C, wcs passives) and fast (ff, 70 C,
 bcs passives). The core (rectifier and detector) is simulated from its
 extracted layout (`make layout`) in every bench that holds it: `efficiency`,
@@ -90,11 +90,12 @@ limit.
 
 | Row                         | Bench             | Limit            | tt            | slow          | fast          |
 |-----------------------------|-------------------|------------------|---------------|---------------|---------------|
-| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 34.35 | 28.18 | 30.72 |
+| Efficiency at -10 dBm, 80 kohm (%) | `efficiency` | at least 25, stretch 35 at tt | 34.38 | 28.18 | 30.72 |
 | Match share (%)             | `efficiency`      |                  | 72.3          | 67.5          | 75.1          |
 | Current into `vstore` at 1.73 V (uA) | `efficiency` | at least 14.5 | 19.98         | 16.44         | 16.61         |
-| Efficiency of the core alone (%) | `core_efficiency` | at least 25 | 34.41         | 28.17         | 30.72         |
-| Stretch: `vstore` at -18 dBm, no load, less the rising threshold (V) | `sensitivity` | stretch, at least 0 | no figure | -1.372 | -0.647 |
+| Efficiency of the core alone (%) | `core_efficiency` | at least 25 | 34.36         | 29.46         | 30.72         |
+| Current into `vstore` at 1.73 V, core alone (uA) | `core_charge` | at least 14.5 | 19.98 | 18.49       | 16.61         |
+| Stretch: `vstore` at -18 dBm, no load, less the rising threshold (V) | `sensitivity` | stretch, at least 0 | -0.914 | -1.372 | -0.798 |
 | Power-up: `vldo` at 10 us (V) | `system`        | 1.12 to 1.28     | 1.214         | 1.192         | 1.219         |
 | Power-up: `pgood` at 10 us (V) | `system`       | at least 0.84    | 1.214         | 1.192         | 1.219         |
 | Rising threshold (V)        | `detector`        | 1.65 to 1.85     | 1.717 to 1.822 | 1.690 to 1.799 | 1.742 to 1.839 |
@@ -108,27 +109,29 @@ limit.
 | Reference within 2% at `vstore` (V) | `refstart` | at most 1.40    | 1.295         | 1.334         | 1.211         |
 | Reference at 2.2 V (V)      | `refstart`        | at least 0.3     | 0.860         | 0.847         | 0.865         |
 | `vldo` at `vstore` = 1.40 V (V) | `rail`        | 1.12 to 1.28     | 1.213         | 1.192         | 1.221         |
-| Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.24          |               |               |
+| Quiescent current at 1.8 V (uA) | `quiescent`   | at most 3.5      | 3.23          |               |               |
 | Clamp current at 1.85 V (nA) | `clamp_leak`     | at most 50       | 8.9           | 5.2           | 25.1          |
 | Clamp knee at 1 uA (V)      | `clamp_leak`      | 1.9885 to 2.1115 | 2.014         | 1.994         | 2.021         |
 | Clamp peak after 0.2 mA step (V) | `clamp_step` | below 2.2        | 2.158         | 2.139         | 2.162         |
 | Clamp loop phase margin (deg) | `clamp_ac`      | at least 45      | 63.3          | 63.6          | 60.7          |
 | Cold start: steps with `det` high | `coldstart` | 0                | 0             | 0             | 0             |
 | Cold start: least net current (uA) | `coldstart` | above 0         | 12.8          | 11.9          | 7.3           |
-| Strong cold start, 0 dBm's current: peak `vstore` (V) | `surge` | below 2.2 | 2.472  | 2.616         | 2.304         |
-| Strong cold start, 0 dBm's current: peak `vldo` (V) | `surge` | at most 1.28 | 1.503 | 1.597        | 1.391         |
+| Strong cold start, 0 dBm's current: peak `vstore` (V) | `surge` | below 2.2 | 2.466  | 2.614         | 2.298         |
+| Strong cold start, 0 dBm's current: peak `vldo` (V) | `surge` | at most 1.28 | 1.505 | 1.590        | 1.389         |
 | Brown-out: `ref_ok`, `det`, `pgood` high after the re-rise | `brownout` | exactly 1 each | 1 | 1        | 1             |
 | Brown-out: lowest `vstore` (V) | `brownout`     | at most 0.9      | 0.804         | 0.805         | 0.802         |
 | Brown-out: `vldo` after the re-rise (V) | `brownout` | 1.12 to 1.28 | 1.219        | 1.207         | 1.219         |
-| Brown-out: peak `vstore` (V) | `brownout`       | below 2.2        | 2.138         | 2.209         | 1.939         |
-| `vstore` at 0 dBm, clamp holding (V) | `lv_stress` | at most 2.2   | 2.127         | 2.101         | 2.143         |
-| Largest lv terminal pair at 0 dBm (V) | `lv_stress` | at most 1.65 | 1.108         | 1.126         | 1.097         |
+| Brown-out: peak `vstore` (V) | `brownout`       | below 2.2        | 2.136         | 2.206         | 1.938         |
+| `vstore` at 0 dBm, clamp holding (V) | `lv_stress` | at most 2.2   | 2.126         | 2.101         | 2.142         |
+| Largest lv terminal pair at 0 dBm (V) | `lv_stress` | at most 1.65 | 1.104         | 1.120         | 1.097         |
 | Stage reverse charge at 0.62 V (%) | `rectifier_stage` | at most 15 | 6.8          | 1.6           | 14.8          |
 | Reset release, 0.03 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.763 to 0.799 | 0.754 to 0.793 | 0.749 to 0.787 |
 | Reset release, 0.3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9 | 0.776 to 0.821 | 0.769 to 0.819 | 0.763 to 0.804 |
 | Reset release, 3 V/us rail ramp (V) | `level_shifter` | 0.7 to 0.9   | 0.809 to 0.857 | 0.823 to 0.869 | 0.786 to 0.834 |
 | Clock edges, release to `pgood`, sequencer alone | `sequencer_tran` | exactly 8 | 8 | 8       | 8             |
-| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.05 | 0.26 | 0.12 |
+| Highest `pgood` before the release, kit cells (mV) | `pgood_hold` | at most 100 | 0.40 | 0.30 | 0.18 |
+| Clock edges, release to `pgood`, with the hold | `pgood_hold` | exactly 8 | 8 | 8 | 8 |
+| Model `vstore` against the extracted transistors, -10 dBm, 80 kohm (%) | `model` | at most 5 | 0.06 | 0.26 | 0.12 |
 | Failed checks around the model (count) | `logic_bench` | 0            | 0             |               |               |
 | Unknown outputs in the reset test (count) | `logic_reset` | 0          | 0             |               |               |
 | Routing violations of the sequencer (count) | `logic_flow` | 0         | 0             |               |               |
@@ -142,9 +145,10 @@ search on the extracted core and schematic blocks at the same corner. The
 logic rows have no corner: `logic_bench` and `logic_reset` run in Icarus,
 and `logic_flow` takes the sequencer through ORFS and times the routed block
 with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries,
-printed under slow and fast. The sensitivity search at tt ended its five
-trials without a figure, because the net current near 1.1 V changes sign
-more than once there. The row is a stretch row and gates nothing.
+printed under slow and fast. The sensitivity trials hold the started
+reference by `.ic`, since a trial whose operating point fell back to a
+transient one had kept the kick on (doc/failures.rst, note 45). The row is a
+stretch row and gates nothing.
 
 The strong cold start (`surge`) feeds the macro from 0 V with the current
 that the extracted core gives at 0 dBm, and the brown-out (`brownout`) takes
@@ -152,7 +156,7 @@ the macro up, removes its input until `vstore` is below 0.9 V, then restores
 -10 dBm's current. Both run the schematic blocks from a bench current source
 that follows held trials of the extracted core. The strong cold start still
 overshoots, because `vref` follows the store's ramp (doc/failures.rst, notes
-35 and 37), and its rows and the brown-out's peak at slow stand in
+35, 37 and 49), and its rows and the brown-out's peak at slow stand in
 signoff/pending.
 
 The typical power-up run (`make sim`, extracted core, tt) passes the rising
@@ -168,7 +172,7 @@ start, 20 mV below the threshold that the same deck measures on an idle
 | `det` high (us)                       | 4.74    | 0.004   | 5.00    |
 | `rst_n` released, 0.6 V (us)          | 4.96    | 0.63    | 5.16    |
 | `vldo` past 0.9 V (us)                | 4.99    | 0.76    | 5.18    |
-| `vldo` from 0.9 to 1.12 V (us)        | 1.47    | 0.81    | 0.94    |
+| `vldo` from 0.9 to 1.12 V (us)        | 0.49    | 0.81    | 0.28    |
 | `pgood` high (us)                     | 8.75    | 4.25    | 8.75    |
 | `vldo` at 10 us (V)                   | 1.214   | 1.192   | 1.219   |
 | Clock edges from release to `pgood`   | 8       | 8       | 8       |
@@ -176,14 +180,12 @@ start, 20 mV below the threshold that the same deck measures on an idle
 The decision took 2.08 and 1.72 us after the crossing at tt and fast. At
 slow `det` was high from the start, because with the RF applied it rises
 below the threshold that the deck measured on its idle ramp, so the crossing
-and the decision time have no figure there. In that run `pgood`
-was not yet held while the rail rose, and the kit-cell sequencer showed a
-0.3 V pulse at tt. `pgood_hold` now holds the pin low from `det_b` until
-`rst_n` rises, and the LDO's boost ends only once its input pair is balanced,
-so the rail no longer dips after it. On these blocks the tt power-up
-(`signoff sim`, extracted core, other blocks schematic) reads 0.08 mV on
-`pgood` before the release and 0.49 us from 0.9 to 1.12 V of rail, with
-`pgood` high at 8.75 us (doc/design_review.rst, R24). The power-up part
+and the decision time have no figure there. `pgood_hold` holds the pin low
+from `det_b` until `rst_n` rises, so `pgood` read 0.08, 0.04 and 0.07 mV
+before the release (tt, slow, fast), where the kit-cell sequencer alone had
+shown a 0.3 V pulse at tt. The LDO's boost ends only once its input pair is
+balanced, so the rail no longer dips after it (doc/design_review.rst, R24).
+The power-up part
 of the run uses a relative tolerance of 1e-3 to fit CI (doc/design_review.rst,
 section 2).
 
@@ -199,7 +201,10 @@ that signoff cannot read yet, gives 82,546 um2 (`core.area_um2`) and
 1,233 fF of wiring (`core.wiring_fF`), and the simulated netlist adds the
 wells back (`signoff run signoff/core.toml`, which `make check` runs). On
 that extraction the core's own row in signoff/core.toml (`core_efficiency`,
-at least 25%) reads 34.41% at tt, 28.17% at slow and 30.72% at fast (CI run of commit 7ceabd8). The same
+at least 25%) reads 34.36% at tt, 29.46% at slow and 30.72% at fast (CI run
+of commit 4f6c20d). At slow that is 1.3 points above `efficiency`, whose two
+held trials there fell back to a transient operating point that left the
+reference's kick on, drawing about 2 uA more (doc/failures.rst, note 50). The same
 extracted netlist is the core of every bench in the table above. The picture
 is drawn by scripts/plot_layout.py (`make layout-plot`).
 
@@ -243,7 +248,7 @@ The whole check builds the sequencer netlist and the core's layout and
 extraction from source, runs the logic and model tests, then `signoff run
 signoff/eucrad.toml` on eight cores and `signoff run signoff/core.toml` on two
 beside it, and prints the open items. On a clean clone with 8 cores it took
-35 minutes and 227 CPU-minutes (doc/ci_time.rst gives each bench's share):
+21 minutes and 150.8 CPU-minutes (doc/ci_time.rst gives each bench's share):
 
     make check
 
