@@ -235,7 +235,7 @@ A third reading took the landed netlists and benches against the
 specification, with short runs of its own on the schematic blocks and the
 extracted core. R16 to R24 are its findings. Each row gives the run that now
 covers the finding and its status. Unless a row says otherwise, figures come
-from the clean-clone CI run of commit 7ceabd8 (extracted core, other blocks
+from the clean-clone CI run of commit 4f6c20d (extracted core, other blocks
 schematic).
 
 .. list-table::
@@ -255,12 +255,16 @@ schematic).
        LDO output moved up with it (``vstore`` 2.57 V at tt, ``vldo`` 1.55 V).
      - The kick ends as soon as the reference is valid, and ``vref`` holds
        against the store's ramp.
-     - ``surge`` (own rows ``surge_vstore``, ``surge_vldo``): peak ``vstore`` 2.472, 2.616 and 2.304 V and peak ``vldo`` 1.503, 1.597 and
-       1.391 V (tt, slow, fast). Not met. Four attempts on the kick and the
-       valid flag are recorded (doc/failures.rst, notes 35 and 37). Most of
-       the overshoot follows the store's ramp, because ``pg`` lags
-       ``vstore``. The kick's change was taken back, since it left a second
-       steady state. Open in signoff/pending.
+     - ``surge`` (own rows ``surge_vstore``, ``surge_vldo``): peak ``vstore``
+       2.466, 2.614 and 2.298 V and peak ``vldo`` 1.505, 1.590 and 1.389 V
+       (tt, slow, fast). Not met, five attempts recorded (doc/failures.rst,
+       notes 35, 37 and 49). The fifth found the causes (the clamp's inputs
+       couple the ramp into ``vref``, the kick outlasts the ramp, the clamp's
+       capacitor divider is loaded by gates) and met both rows in
+       ``signoff sim`` (1.982, 2.155 and 2.027 V, 1.204, 1.218 and 1.179 V),
+       but the reference then settled slowly at fast after its kick, so
+       ``det`` rose at 1.33 V in ``coldstart`` and ``coldstart_charge``
+       failed. It was not taken. Open in signoff/pending.
    * - R17
      - major
      - After a brown-out below the reference core's floor nothing pulled the
@@ -272,7 +276,7 @@ schematic).
        ``brownout_vldo``, ``brownout_vstore``): the re-rise brings ``ref_ok``, ``det`` and ``pgood`` back at every
        corner with the original kick, with ``vldo`` at 1.219, 1.207 and
        1.219 V, so the failing case did not show in this bench. ``vstore``
-       peaks at 2.209 V at slow in the first rise from 0 V, the overshoot
+       peaks at 2.206 V at slow in the first rise from 0 V, the overshoot
        of R16 (``brownout_vstore`` open in signoff/pending). The re-arm was
        built and taken back (note 35).
    * - R18
@@ -309,8 +313,9 @@ schematic).
        do not test its transistors, the searches start near their roots,
        the longest runs start first and each step is chosen by a recorded
        comparison (doc/ci_time.rst).
-     - The CI run took 2115 s and 227.4 CPU-minutes, so the budget of 30 minutes
-       and 150 CPU-minutes is not yet met. doc/ci_time.rst gives each bench's
+     - The CI run took 1258 s and 150.8 CPU-minutes (2115 s and 227.4 in the
+       run of commit 7ceabd8). The wall time is met, and the CPU time is
+       0.8 minutes over its 150, so the budget is not yet met. doc/ci_time.rst gives each bench's
        time and the levers left.
    * - R22
      - major
@@ -343,8 +348,8 @@ schematic).
        boost only once the input pair is balanced. The ``pgood_hold`` bench
        with the kit-cell sequencer reads 0.40, 0.30 and 0.18 mV on ``pgood``
        before the release (tt, slow, fast), against 158, 121 and 110 mV
-       without the hold. In the ``ldo_enable`` deck the rail falls by at most 6 mV
-       after the boost, where it fell by 55, 36 and 30 mV. ``system`` at tt
-       (``signoff sim``, extracted core) reads 0.08 mV before the release
-       and 0.49 us from 0.9 to 1.12 V, which took 1.47 us. Slow and fast of
-       ``system`` were not rerun.
+       without the hold. In the ``ldo_enable`` deck the rail falls by at most
+       6 mV after the boost, where it fell by 55, 36 and 30 mV. ``system``
+       reads 0.08, 0.04 and 0.07 mV before the release and 0.49, 0.81 and
+       0.28 us from 0.9 to 1.12 V of rail, which took 1.47, 0.81 and 0.94 us
+       in the run of commit 7ceabd8.
