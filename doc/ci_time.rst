@@ -15,12 +15,14 @@ an empty HOME must end within 30 minutes of wall time on 8 cores and within
 machine with 2 cores still lands within CI's limit of 120 minutes a run. A
 new bench states its time at each corner here.
 
-The clean-clone CI run of commit 4f6c20d (empty HOME, 8 cores, nothing else
-running) ended SIGNOFF OPEN for both configurations after 1258 s of wall
-time (21.0 minutes) and 150.8 CPU-minutes (149.6 user, 1.2 system). The wall
-time is within the budget. The CPU time is 0.8 minutes over it, so the
-budget is not yet met. The run of commit 7ceabd8 had taken 2115 s and 227.4
-CPU-minutes, and the review's run of commit 620e412 3713 s and 380
+The clean-clone CI run of commit 327941e (empty HOME, 8 cores, nothing else
+running) ended SIGNOFF OPEN for both configurations after 1241 s of wall
+time (20.7 minutes) and 152.9 CPU-minutes (151.7 user, 1.3 system). The wall
+time is within the budget. The CPU time is 2.9 minutes over it, so the
+budget is not yet met. The run of commit 4f6c20d, whose benches gave the same
+figures, had taken 1258 s and 150.8 CPU-minutes, so two runs of the same work
+differ by about 1.5% of CPU time. The run of commit 7ceabd8 had taken 2115 s
+and 227.4 CPU-minutes, and the review's run of commit 620e412 3713 s and 380
 CPU-minutes.
 
 2 Time of each bench
@@ -36,38 +38,38 @@ wait on its memory.
 ::
 
     Bench                                         Runs      tt    slow    fast  Longest
-    system                                           3    16.9    16.9    17.0     17.0
-    coldstart                                        3     5.2     4.9     4.8      5.2
+    system                                           3    17.3    17.7    17.0     17.7
+    coldstart                                        3     5.3     5.1     4.9      5.3
     model                                            3     4.6     4.6     4.6      4.6
-    level_shifter                                   60     3.7     4.0     3.7      0.2
-    core_efficiency                                  3     2.5     4.2     2.5      4.2
-    efficiency                                       3     2.8     3.1     2.7      3.1
+    level_shifter                                   60     3.9     4.1     3.9      0.2
+    core_efficiency                                  3     2.9     4.9     2.6      4.9
+    efficiency                                       3     2.9     3.3     2.9      3.3
     brownout                                         3     2.5     2.9     2.5      2.9
-    detector                                        60     2.0     2.1     1.9      0.2
-    surge                                            3     1.9     2.0     1.7      2.0
-    sensitivity                                      3     1.2     1.8     1.2      1.8
-    sequencer_tran                                   3     1.3     1.2     1.5      1.5
-    pgood_hold                                       3     1.4     1.2     1.1      1.4
-    core_charge                                      3     1.2     1.4     1.0      1.4
-    lv_stress                                        3     1.2     1.2     1.2      1.2
+    detector                                        60     2.1     2.3     2.3      0.2
+    surge                                            3     2.0     2.0     1.7      2.0
+    sensitivity                                      3     1.3     1.6     1.3      1.6
+    core_charge                                      3     1.2     1.5     1.1      1.5
+    lv_stress                                        3     1.2     1.2     1.1      1.2
+    sequencer_tran                                   3     1.0     1.0     1.0      1.0
     quiescent                                        1     2.8     0.0     0.0      2.8
-    ripple                                           3     0.9     0.8     0.8      0.9
+    pgood_hold                                       3     0.9     0.9     0.9      0.9
+    ripple                                           3     0.9     0.8     0.9      0.9
     decision                                         3     0.7     0.7     0.7      0.7
-    clamp_leak                                       3     0.0     1.5     0.0      1.5
-    clamp_ac                                         3     0.1     1.3     0.1      1.3
+    clamp_ac                                         3     0.1     1.0     0.1      1.0
     logic_flow                                       1     1.2     0.0     0.0      1.2
+    clamp_leak                                       3     0.0     1.1     0.0      1.1
     rectifier_stage                                  3     0.2     0.2     0.2      0.2
-    clamp_step                                       3     0.1     0.1     0.1      0.1
     ldo_ac                                          27     0.1     0.1     0.1      0.0
-    rail                                             3     0.1     0.1     0.1      0.1
+    clamp_step                                       3     0.1     0.1     0.1      0.1
+    rail                                             3     0.1     0.1     0.0      0.1
     refstart                                         3     0.0     0.0     0.0      0.0
     ldo_enable                                       3     0.0     0.0     0.0      0.0
     logic_bench                                      1     0.0     0.0     0.0      0.0
     logic_reset                                      1     0.0     0.0     0.0      0.0
-    detector (fault detector_divider_width)         60     1.9     1.8     1.6      0.1
-    core_charge (fault rectifier_switch_width)       3     1.0     2.2     2.3      2.3
+    detector (fault detector_divider_width)         60     1.4     1.5     1.4      0.1
+    core_charge (fault rectifier_switch_width)       3     1.0     2.2     2.2      2.2
     logic_bench (fault sequencer_seventh_edge)       1     0.0     0.0     0.0      0.0
-    All runs, core-minutes                               171.1
+    All runs, core-minutes                               172.2
 
 ``system`` is the longest single run. Its three corners started in the
 first batch and ended after about 20 minutes, while the other runs queued on
@@ -330,8 +332,8 @@ core-minutes from the CI run of commit 7ceabd8, on top of the first round's
 =======
 
 ``system`` sets the floor of the wall time. Its 10 us of 900 MHz transient
-at a 50 ps step took 16.9 to 17.0 minutes a corner in the CI run of commit
-4f6c20d, and 15.6 minutes at tt alone on an idle machine. Its three runs
+at a 50 ps step took 17.0 to 17.7 minutes a corner in the CI run of commit
+327941e, and 15.6 minutes at tt alone on an idle machine. Its three runs
 hold a third of the CPU time.
 
 The shares that remain, in core-minutes over the three corners of the CI

@@ -235,7 +235,7 @@ A third reading took the landed netlists and benches against the
 specification, with short runs of its own on the schematic blocks and the
 extracted core. R16 to R24 are its findings. Each row gives the run that now
 covers the finding and its status. Unless a row says otherwise, figures come
-from the clean-clone CI run of commit 4f6c20d (extracted core, other blocks
+from the clean-clone CI run of commit 327941e (extracted core, other blocks
 schematic).
 
 .. list-table::
@@ -313,9 +313,9 @@ schematic).
        do not test its transistors, the searches start near their roots,
        the longest runs start first and each step is chosen by a recorded
        comparison (doc/ci_time.rst).
-     - The CI run took 1258 s and 150.8 CPU-minutes (2115 s and 227.4 in the
+     - The CI run took 1241 s and 152.9 CPU-minutes (2115 s and 227.4 in the
        run of commit 7ceabd8). The wall time is met, and the CPU time is
-       0.8 minutes over its 150, so the budget is not yet met. doc/ci_time.rst gives each bench's
+       2.9 minutes over its 150, so the budget is not yet met. doc/ci_time.rst gives each bench's
        time and the levers left.
    * - R22
      - major

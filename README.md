@@ -73,7 +73,7 @@ The blocks are one subcircuit a file under `circuits/`.
 ## 3 Results
 
 Every figure below comes from ngspice, through the clean-clone CI run of
-commit 4f6c20d (`signoff run`, doc/ci_time.rst), on the blocks as committed, with the
+commit 327941e (`signoff run`, doc/ci_time.rst), on the blocks as committed, with the
 kit's corners: tt at 27 C, slow (ss, 0 C, wcs passives) and fast (ff, 70 C,
 bcs passives). The core (rectifier and detector) is simulated from its
 extracted layout (`make layout`) in every bench that holds it: `efficiency`,
@@ -202,7 +202,7 @@ that signoff cannot read yet, gives 82,546 um2 (`core.area_um2`) and
 wells back (`signoff run signoff/core.toml`, which `make check` runs). On
 that extraction the core's own row in signoff/core.toml (`core_efficiency`,
 at least 25%) reads 34.36% at tt, 29.46% at slow and 30.72% at fast (CI run
-of commit 4f6c20d). At slow that is 1.3 points above `efficiency`, whose two
+of commit 327941e). At slow that is 1.3 points above `efficiency`, whose two
 held trials there fell back to a transient operating point that left the
 reference's kick on, drawing about 2 uA more (doc/failures.rst, note 50). The same
 extracted netlist is the core of every bench in the table above. The picture
@@ -248,7 +248,7 @@ The whole check builds the sequencer netlist and the core's layout and
 extraction from source, runs the logic and model tests, then `signoff run
 signoff/eucrad.toml` on eight cores and `signoff run signoff/core.toml` on two
 beside it, and prints the open items. On a clean clone with 8 cores it took
-21 minutes and 150.8 CPU-minutes (doc/ci_time.rst gives each bench's share):
+21 minutes and 152.9 CPU-minutes (doc/ci_time.rst gives each bench's share):
 
     make check
 
